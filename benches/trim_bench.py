@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim_bench.py    Trim procedure and rated or held-rail measurement
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import measure  # noqa: E402
+from benches.ngspice_session import Session, SimulationError  # noqa: E402
+
+# ============================================================================
+# Conditions
+# ============================================================================
+PERIOD         = 2e-3
+RATED_LOAD     = 60e3
+RAIL_CAP       = 470e-9 + 20e-12
+HOLD_RESISTOR  = 100.0
+TRIM_TEMP      = 27.0
+TRIM_RAIL      = 1.5
+STEP_CYCLES    = 1.3
+SETTLE_CYCLES  = 3
+MEASURE_CYCLES = 2
+TESTER_WINDOW  = 2e-6
+OPTIONS        = ".option method=gear chgtol=1e-16 trtol=1"
+
+CORES = (("forward", "a"), ("forward", "b"), ("clamp", "a"), ("clamp", "b"))
+GATES = {core: f"v(xdut.x{core[0]}_{core[1]}.switch)" for core in CORES}
+PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", *GATES.values()]
+
+
+def pin(core, bit):
+    return f"vtrim_{core[0]}_{core[1]}{bit}"
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+def deck(mode, header, netlist):
+    if mode == "rated":
+        load = f"rload    load 0 {RATED_LOAD:g}\n"
+    else:
+        load = f"rhold    load hold {HOLD_RESISTOR:g}\nvhold    hold 0 dc {TRIM_RAIL}\n"
+    trims = ""
+    ports = []
+    for core in CORES:
+        for bit in (3, 2, 1, 0):
+            node = f"trim_{core[0]}_{core[1]}{bit}"
+            trims += f"{pin(core, bit)} {node}_drive 0 dc 0\nr{node} {node}_drive {node} 10k\n"
+            ports.append(node)
+    saves = " ".join(PROBES)
+    return f"""* trim bench, {mode}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/rectifier.spice
+.include {ROOT}/benches/piezo.spice
+{OPTIONS}
+xpiezo   pa   inb  piezo_source
+vsense_a pa   ina  0
+xdut     ina inb vrect_pin vdd 0 0 en {' '.join(ports)} rectifier
+vsense_r vrect_pin vrect 0
+vsense_d vrect vdd 0
+xboard   vrect 0 board
+vsense_l vrect load 0
+{load}ren      vdd en 100k
+{trims}.ic v(vrect)={TRIM_RAIL} v(xboard.esr)=0
+.save {saves}
+.end
+"""
+
+
+# ============================================================================
+# Simulation helpers
+# ============================================================================
+class Bench:
+    def __init__(self, mode, folder):
+        self.mode = mode
+        self.session = Session(echo=False)
+        path = folder / f"{mode}.sp"
+        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        self.session.source(path)
+
+    def set_codes(self, codes, rail):
+        for core in CORES:
+            for bit in (3, 2, 1, 0):
+                level = rail if codes[core] >> bit & 1 else 0.0
+                self.session.command(f"alter {pin(core, bit)} = {level}")
+
+    def set_condition(self, temp, rail):
+        self.session.command(f"option temp={temp}")
+        if self.mode == "efficiency":
+            self.session.command(f"alter vhold = {rail}")
+
+    def run(self, cycles):
+        self.session.command("destroy all")
+        stop = cycles * PERIOD
+        self.session.run(f"tran {PERIOD / 400:g} {stop:g} 0 5u uic")
+        data = {name: self.session.vector(name) for name in ["time", *PROBES]}
+        return data
+
+
+# ============================================================================
+# Trim procedure
+# ============================================================================
+def trim(bench):
+    """Two passes: forward comparators with both clamps at code 0, then the
+    clamps with both forward codes at 0. Each step reads every comparator
+    under trim in its own half cycle."""
+    codes = {core: 0 for core in CORES}
+    history = []
+    bench.set_condition(TRIM_TEMP, TRIM_RAIL)
+    for kind in ("forward", "clamp"):
+        searches = {core: measure.TrimSearch() for core in CORES if core[0] == kind}
+        for step in range(4):
+            for core, search in searches.items():
+                codes[core] = search.trial()
+            bench.set_codes(codes, TRIM_RAIL)
+            data = bench.run(STEP_CYCLES)
+            for core, search in searches.items():
+                window = measure.trim_window(core[0], core[1], 0.0, PERIOD)
+                # the tester reads the pin through a 2 us average, which the
+                # sub-ns gate coupling spikes of the other pair do not reach
+                current = measure.moving_average(data["time"], data["i(vsense_r)"], TESTER_WINDOW)
+                late = measure.reads_late(data["time"], current, *window)
+                search.record(late)
+                history.append((core, codes[core], late))
+        for core, search in searches.items():
+            codes[core] = search.final()
+    return codes, history
+
+
+# ============================================================================
+# Measurement
+# ============================================================================
+def measurement(bench, codes, temp, rail):
+    bench.set_condition(temp, rail)
+    bench.set_codes(codes, rail)
+    data = bench.run(SETTLE_CYCLES + MEASURE_CYCLES)
+    time = data["time"]
+    end = time[-1]
+    windows = measure.whole_cycles(end, PERIOD, MEASURE_CYCLES)
+    start, stop = windows[0][0], windows[-1][1]
+
+    # input terminals carry one current, into ina and out of inb
+    terminal = data["i(vsense_a)"]
+    efficiency = measure.efficiency_pct(time, data["v(ina)"], data["v(inb)"], terminal, -terminal,
+                                        data["v(vrect)"], data["i(vsense_l)"], RAIL_CAP, start, stop)
+    reverse = measure.reverse_pct(time, data["i(vsense_r)"], start, stop)
+
+    # gate edges in cycles that start a quarter period before the window,
+    # where no switch changes state
+    edge_windows = measure.whole_cycles(end - PERIOD / 4, PERIOD, MEASURE_CYCLES)
+    inside = (time >= start) & (time <= stop)
+    level = 0.5 * float(np.mean(data["v(vrect)"][inside]))
+    counts = [count for core in CORES for count in measure.edges_per_cycle(time, data[GATES[core]], level, edge_windows)]
+    return {
+        "efficiency_pct": efficiency,
+        "reverse_pct": reverse,
+        "edges_max": max(counts),
+        "edges_min": min(counts),
+        "vrect_v": float(np.mean(data["v(vrect)"][inside])),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("rated", "efficiency"))
+    mode = parser.parse_args().mode
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    rail = float(os.environ["SIGNOFF_VDD"]) if mode == "efficiency" else TRIM_RAIL
+
+    try:
+        bench = Bench(mode, folder)
+        codes, history = trim(bench)
+        figures = measurement(bench, codes, temp, rail)
+    except (SimulationError, ValueError) as error:
+        print(f"{mode}: simulation failed: {error}")
+        return 1
+
+    for core, code, late in history:
+        print(f"{mode}: trial {core[0]} {core[1]} code {code:2d} reads {'late' if late else 'early'}")
+    for core in CORES:
+        print(f"code_{core[0]}_{core[1]} = {codes[core]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+typical: cold start from 0 V into the rated load
+* ----------------------------------------------------------------------------
+* typical.sp    Whole rectifier from cold start, mid trim codes
+* ----------------------------------------------------------------------------
+.include piezo.spice
+.include ../cells/rectifier.spice
+.option method=gear chgtol=1e-16 trtol=1
+
+* ============================================================================
+* Source, rectifier and board
+* ============================================================================
+xpiezo   pa   inb  piezo_source
+vsense_a pa   ina  0
+xdut     ina inb vrect vdd 0 0 en
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
+vsense_d vrect vdd 0
+xboard   vrect 0 board
+rload    vrect 0 60k
+
+* en and the trim pins follow the rail through their drive resistance
+ren      vdd en      100k
+rtrim_hi vdd trim_hi 10k
+rtrim_lo 0   trim_lo 10k
+
+.control
+tran 5u 100m 0 5u uic
+meas tran vrect_end avg v(vrect) from=98m to=100m
+set wr_singlescale
+set wr_vecnames
+wrdata typical.dat v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.xforward_a.switch) v(xdut.xforward_b.switch) v(xdut.xclamp_a.switch) v(xdut.xclamp_b.switch)
+.endc

@@ -1,0 +1,106 @@
+* ----------------------------------------------------------------------------
+* bias.spice    Beta-multiplier bias with start-up and ready flag
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Core
+* ============================================================================
+* The beta-multiplier loop is closed through port loop (the gate of XM2), which
+* bias ties to vgn. The loop-gain testbench instantiates bias_core directly and
+* opens the loop there.
+.subckt bias_core vdd vss en ready ifa ifb ica icb loop vgn
+
+* beta multiplier
+* XM1 and XM2 are of different flavours, so the resistor sees their threshold
+* step less nUT ln 3.5, about 50 mV. This voltage falls with temperature, which
+* offsets the resistor corner only where ss goes with 0 C and ff with 70 C. At
+* ss and 70 C the reference is about 49 nA, at ff and 0 C about 94 nA.
+XM1   vgn  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ seven 10 nA unit fingers, weak inversion
+XM2   vgp  loop  vr   vss  sky130_fd_pr__nfet_01v8_lvt  w=2.4  l=10      ad=0.696  as=0.696  pd=5.38  ps=5.38   $ lvt, K' = 3.5 sets vr near 50 mV
+XM3   vgn  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ lvt keeps Vsg near 0.55 V at ss, 1.2 V
+XM4   vgp  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ matched to XM3
+XR1   vr   r1    vss       sky130_fd_pr__res_high_po    w=0.35 l=120                                             $ 6 x 120 um, about 2,200 squares, 725 kohm
+XR2   r1   r2    vss       sky130_fd_pr__res_high_po    w=0.35 l=120
+XR3   r2   r3    vss       sky130_fd_pr__res_high_po    w=0.35 l=120
+XR4   r3   r4    vss       sky130_fd_pr__res_high_po    w=0.35 l=120
+XR5   r4   r5    vss       sky130_fd_pr__res_high_po    w=0.35 l=120
+XR6   r5   vss   vss       sky130_fd_pr__res_high_po    w=0.35 l=120
+
+* core bias outputs
+XFA   ifa  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
+XFB   ifb  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
+XCA   ica  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
+XCB   icb  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
+
+* enable
+XENP  enb  en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XENN  enb  en    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XOFP  vgp  en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+XOFN  vgn  enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+
+* ============================================================================
+* Start-up
+* ============================================================================
+* Node s is high while the reference is off. Its pull-up is lvt, so s rises
+* ahead of the detector nodes at power-up. The pull-up is cut once ready is
+* asserted, and the branch then carries leakage only.
+XSE   s1   enb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=3       ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ L = 3 holds off-state leakage near 0.2 nA at ff, 70 C
+XSC   s2   rdy   s1   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=3       ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XSE
+XSP1  s3   vgn   s2   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=18      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ three in series, weak enough for XSN to win at 1.8 V
+XSP2  s4   vgn   s3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=18      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XSP3  s    vgn   s4   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=18      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XSN   s    vgn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.8  l=10 nf=2 ad=0.696  as=1.392  pd=5.38  ps=10.76  $ lvt, about 6 x the reference current once running
+XSD   s    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+XSI   vdd  s     vgn  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1       ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ injector into vgn, lvt to act at a low supply
+XCS   s    vdd   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ keeps s up during a 10 us supply ramp
+
+* ============================================================================
+* Ready detector
+* ============================================================================
+* Node e is low once XKN, a copy of XM2 without its resistor, outruns one unit
+* of mirror current. That takes vr above about 25 mV, so e checks that the
+* reference is established and not only running.
+XKP   e    vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.2  l=10      ad=0.348  as=0.348  pd=2.98  ps=2.98   $ one unit finger, 10 nA
+XKN   e    vgn   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=12      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 2.2 x XKP at vr = 50 mV, about 0.5 x at vr = 0
+XKE   e    en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+
+* supply comparator
+* Node x rises once the gate-grounded stack passes one unit of current. The
+* pfet_01v8 threshold sets the wake level, 1.03 to 1.10 V on vdd.
+XDR   xr   vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, x needs the reference to rise
+XDP1  x1   vss   xr   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=10      ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ four in series set 10 nA at the wake level
+XDP2  x2   vss   x1   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=10      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDP3  x3   vss   x2   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=10      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDP4  x    vss   x3   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=10      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts three of four, about 0.12 V of hysteresis
+XDN   x    vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.2  l=10      ad=0.348  as=0.348  pd=2.98  ps=2.98   $ one unit finger, 10 nA threshold current
+XDS   x    s     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds x low during start-up
+XDE   x    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
+XCX   x    vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ keeps x low during a 10 us supply ramp
+
+* output logic
+* ready = x and not s and not e and en
+XXP   xb   x     vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XXN   xb   x     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNP1  n1   xb    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNP2  n2   s     n1   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNP3  n3   e     n2   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNP4  rdy  enb   n3   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNN1  rdy  xb    vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNN2  rdy  s     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNN3  rdy  e     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XNN4  rdy  enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XRP   readyb rdy vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XRN   readyb rdy vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XOP   ready readyb vdd vdd sky130_fd_pr__pfet_01v8      w=1    l=0.5     ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives four core inputs
+XON   ready readyb vss vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
+XCR   readyb vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ keeps ready low during a 10 us supply ramp
+
+.ends bias_core
+
+* ============================================================================
+* Bias block
+* ============================================================================
+.subckt bias vdd vss en ready ifa ifb ica icb
+Xcore vdd vss en ready ifa ifb ica icb vgn vgn bias_core
+.ends bias

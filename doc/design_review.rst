@@ -1,0 +1,125 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Review findings, fixes and covering runs
+.. ----------------------------------------------------------------------------
+
+=============================
+Design review of the rectifier
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed twice by reading, with each fault worked as a concrete
+case. The table below lists every fault found, the fix now in the circuit or
+the bench, and the test or run that covers it. R1 to R7 come from the first
+review of the architecture, C1 to C4 from the second review of the plan and
+the specification. "Pending" means the covering run is not built yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A switch trimmed to code 0 never opens at typical, because 50 uA through
+       130 ohm stays short of a -15 mV threshold. Both clamps stay closed, the
+       source circulates through ``pgnd`` and every trim step reads early.
+     - high
+     - Same-type interlock in every core, a twin's new request resets the
+       armed node of a closed switch, and an on-resistance floor of 400 ohm
+       at ff, 1.8 V.
+     - ``efficiency`` and ``rated`` (``edges_min`` = 2 and the rail rows); the
+       trim codes printed by both trim benches. A run with both partners at
+       code 0 released at the next swing: pending.
+   * - R2
+     - One reverse decision per cycle drives two comparators of a pair to one
+       code.
+     - high
+     - Each decision reads only the half cycle of the switch under trim
+       (``measure.trim_window``).
+     - ``tests/test_measure.py`` (a dip in the other half cycle is ignored);
+       ``offset`` over 20 seeds: pending.
+   * - R3
+     - An early turn-off lets the comparator close the switch again, 4 to 10
+       gate edges a cycle.
+     - high
+     - One-shot: the armed node is reset for about 0.2 us after every
+       opening and ``armed_ok`` blocks a new closure at once; only the other
+       switch on the same terminal re-arms it.
+     - ``switch_edges_max`` and ``switch_edges_min`` in ``efficiency``;
+       ``coldstart_takeover``; ``typical_takeover``. A run at code 15 on every
+       comparator: pending.
+   * - R4
+     - At ff, 1.8 V a one-step late residual at 100 ohm returns 7.6 % of the
+       forward charge.
+     - high
+     - The trim ends on the lowest code that reads early; the power switches
+       are sized for at least 400 ohm at ff, 1.8 V, 70 C.
+     - ``reverse_charge`` at every corner and both rails. The crossing run
+       with codes used at other temperatures: pending.
+   * - R5
+     - "Sign of charge" reads early at every code and "any reverse charge"
+       late at every code.
+     - high
+     - A step reads late when the lowest ``vrect`` pin current in the half
+       cycle under trim is below -1 uA. The current is read through a 2 us
+       average, because the gate of a closing forward switch couples
+       spikes of about -56 uA lasting under 1 ns into the pin, and the raw
+       minimum read late at every code.
+     - ``tests/test_measure.py`` (dip of -2 uA late, -0.3 uA floor early, dip
+       outside the window ignored, 1 ns spike averaged away, missing data
+       raises).
+   * - R6
+     - The forward comparators' input branches draw from the terminals, so a
+       ``vdd``-only quiescent current reads about 0.5 uA low.
+     - medium
+     - The quiescent current is the ``vdd`` current plus both terminal
+       currents, with the terminals held high and low, then swapped.
+     - ``quiescent`` prints both states and the split.
+   * - R7
+     - With ``en`` low the terminals reach the rail plus a diode drop, above
+       1.95 V once the rail passes 1.45 V.
+     - medium
+     - The ``en``-low run stops when the rail passes 1.3 V; ``en`` may be low
+       only while the rail is at most 1.45 V.
+     - ``coldstart`` prints ``terminal_max_v``.
+   * - C1
+     - With unequal terminal capacitances one terminal reaches the rail about
+       12 us before the other passes ground. The forward switch closes with
+       no current, opens, and the one-shot keeps it open for the half cycle.
+     - high
+     - A switch may close only while its conducting partner requests or is
+       closed (``go`` in every core), so both switches of a pair close
+       together. The review's proposed hold of the opening decision was built
+       first and dropped: its loop through the switch gate latched on
+       glitches.
+     - A bench with 10 pF and 12 pF on the terminals: pending.
+   * - C2
+     - At fast, 1.8 V, 70 C with a late clamp at code 0 and one sigma of
+       offset, the clamp never opens and the interlock freezes the bridge
+       during the forward pass.
+     - high
+     - A new request from an armed core resets the armed node of the closed
+       twin (``twin_req``), and the new switch closes once the twin's gate
+       reads off.
+     - ``efficiency`` at fast; the same run with mismatch: pending.
+   * - C3
+     - Benches that trim at every corner and rail hide an offset drift between
+       the trim condition and the use condition.
+     - high
+     - ``trim_bench.py`` trims once at 27 C with the rail at 1.5 V and keeps
+       those codes for the measurement at the corner's temperature and rail.
+     - ``rated`` and ``efficiency`` at slow and fast.
+   * - C4
+     - The typical rail lands inside 1.2 to 1.8 V on the passive bridge alone,
+       so the cold-start row passes with no active switching.
+     - high
+     - ``typical`` prints ``vrect_v`` only when every switch closes and opens
+       once a cycle in the last two cycles and the terminal current reaches
+       20 uA.
+     - ``typical_takeover`` at tt and fast.

@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# test_typical_post.py    Takeover check of the cold-start bench
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import typical_post
+
+PERIOD = typical_post.PERIOD
+
+
+def bridge(cycles=4, stuck=None, peak=50e-6):
+    """Ideal gate waveforms of a working bridge: forward gates low (closed)
+    and clamp gates high (closed) during their half of each cycle."""
+    time = np.linspace(0, cycles * PERIOD, 40001)
+    phase = (time % PERIOD) / PERIOD
+    first = (phase > 0.1) & (phase < 0.5)
+    second = (phase > 0.6) & (phase < 1.0)
+    rail = np.full_like(time, 1.5)
+    data = {
+        "time": time,
+        "v(vrect)": rail,
+        "i(vsense_a)": peak * np.sin(2 * np.pi * time / PERIOD),
+        "v(xdut.xforward_a.switch)": np.where(first, 0.0, 1.5),
+        "v(xdut.xforward_b.switch)": np.where(second, 0.0, 1.5),
+        "v(xdut.xclamp_a.switch)": np.where(second, 1.5, 0.0),
+        "v(xdut.xclamp_b.switch)": np.where(first, 1.5, 0.0),
+    }
+    if stuck:
+        data[f"v(xdut.x{stuck}.switch)"] = np.full_like(time, 1.5 if stuck.startswith("forward") else 0.0)
+    return data
+
+
+def test_working_bridge_takes_over():
+    report = typical_post.takeover(bridge())
+    assert report["ok"]
+    assert report["rail_v"] == pytest.approx(1.5)
+    assert all(values == [2, 2] for values in report["counts"].values())
+
+
+@pytest.mark.parametrize("stuck", ["forward_a", "clamp_b"])
+def test_one_open_switch_fails(stuck):
+    report = typical_post.takeover(bridge(stuck=stuck))
+    assert not report["ok"]
+    assert report["counts"][stuck] == [0, 0]
+
+
+def test_small_terminal_current_fails():
+    # the switches toggle but the passive bridge carries the current
+    assert not typical_post.takeover(bridge(peak=5e-6))["ok"]
+
+
+def test_missing_gate_raises():
+    data = bridge()
+    del data["v(xdut.xclamp_a.switch)"]
+    with pytest.raises(KeyError):
+        typical_post.takeover(data)
