@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all tables typical coldstart quiescent bias test signoff clean
+.PHONY: all tables typical coldstart quiescent bias plots test signoff clean
 
 all: test signoff
 
@@ -29,6 +29,12 @@ quiescent:
 bias:
 	signoff sim $(CONFIG) bias_startup --corner tt
 	signoff sim $(CONFIG) bias_loop --corner tt
+
+# ============================================================================
+# Datasheet plots (generated from a typical run)
+# ============================================================================
+plots: typical
+	$(PYTHON) doc/plot_typical.py build/signoff/rectifier.sim.typical/spec/typical/tt doc/typical_coldstart.png
 
 # ============================================================================
 # Tests and sign-off

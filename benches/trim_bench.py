@@ -114,8 +114,11 @@ def trim(bench):
     codes = {core: 0 for core in CORES}
     history = []
     bench.set_condition(TRIM_TEMP, TRIM_RAIL)
+    found = {}
     for kind in ("forward", "clamp"):
         searches = {core: measure.TrimSearch() for core in CORES if core[0] == kind}
+        for core in CORES:
+            codes[core] = 0
         for step in range(4):
             for core, search in searches.items():
                 codes[core] = search.trial()
@@ -130,8 +133,8 @@ def trim(bench):
                 search.record(late)
                 history.append((core, codes[core], late))
         for core, search in searches.items():
-            codes[core] = search.final()
-    return codes, history
+            found[core] = search.final()
+    return found, history
 
 
 # ============================================================================

@@ -88,19 +88,39 @@ The first trim run read late at every step and ended at code 15 on every
 comparator. The lowest ``vrect`` pin current in each window was about
 -56 uA, a spike of under 1 ns as the gate of the other pair's forward switch
 fell. The decision now reads the pin current through a 2 us average, as a
-tester's current meter would. The same run then ended at forward codes 8 and
-clamp codes 1 at tt.
+tester's current meter would.
 
-1.8 Passive bridge leakage
---------------------------
+1.8 Clamp pass with the forward codes kept
+------------------------------------------
+
+The first trim run ended on clamp code 1 at every clamp: every clamp step
+read early. The clamp pass ran with the forward comparators at their new
+codes, which are early, so no reverse current could flow in either half
+cycle whatever the clamp code. The unit test of the procedure on a bench
+with known thresholds (``tests/test_trim_bench.py``) fails on that version.
+Each pass now holds the other type at code 0.
+
+1.9 Bridge waiting on itself
+----------------------------
+
+With a switch re-armed only when the other switch on its terminal closed,
+and closing only beside a partner that requests, one missed closure left
+every core waiting on another. In ``coldstart`` at slow and in ``typical``
+at tt the bridge ran for nine to eleven cycles and then stayed open to the
+end of the run, with one clamp disarmed. Re-arming now reads the comparator
+request of the other switch on the terminal, which follows the terminal
+swing every cycle whether that switch closes or not.
+
+1.10 Passive bridge leakage
+---------------------------
 
 pfet_01v8_lvt diodes at L = 0.35 um large enough for 25 uA at 0.45 V leak
 about 2.5 uA back from a 1.8 V rail at ff, 70 C. At L = 0.5 um the ratio of
 forward current at ss, 0 C to reverse leakage at ff, 70 C is 3.7 times
 better. The bridge uses W = 40 um at L = 0.5 um.
 
-1.9 Bias block
---------------
+1.11 Bias block
+---------------
 
 An injector that pulled the PMOS gate line latched on, because the start-up
 pull-up was gated by that line and grew with the injected current; it now
@@ -123,15 +143,32 @@ of the time steps are under 100 ns, spent on the logic edges. The trim
 procedure therefore uses steps of 1.3 cycles, reading both half cycles in
 the first cycle after a restart, rather than two cycles.
 
-3. Open problems
-================
+3. Runs after the fixes
+=======================
 
-3.1 Takeover lost at slow
--------------------------
+After the fixes of 1.8 and 1.9 these runs of the schematic passed, each
+started with ``signoff sim signoff/rectifier.toml BENCH --corner C``:
 
-In ``coldstart`` at slow the active bridge takes over at 30 ms (rail near
-1.1 V) and runs correctly for nine cycles, then every switch stays open from
-48 ms (rail near 1.62 V) to the stop at 1.75 V. At 47 ms a clamp was reset
-while conducting and requesting, with no reset input asserted in the probes
-taken. A preset run at ss, 0 C, 1.65 V into 120 kohm switched correctly for
-four cycles. The cause is not found; ``coldstart_takeover`` stays pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Result
+   * - ``coldstart``
+     - slow
+     - passive rail 1.300 V at the stop, takeover over 10 cycles with two
+       gate edges each, terminal peak 1.82 V
+   * - ``rated``
+     - tt
+     - efficiency 94.21 %, rail 1.484 V, reverse charge 0.002 %, codes 8 on
+       all four comparators
+   * - ``rated``
+     - fast
+     - efficiency 92.67 %, rail 1.479 V, reverse charge 0.12 %
+   * - ``efficiency`` at 1.8 V
+     - fast
+     - efficiency 92.47 %, reverse charge 0.215 %, two gate edges a cycle
+   * - ``efficiency`` at 1.2 V
+     - slow
+     - efficiency 91.74 %, reverse charge 0 %, two gate edges a cycle

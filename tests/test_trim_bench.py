@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_trim_bench.py    Trim procedure on a bench with known thresholds
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import measure, trim_bench
+
+PERIOD = trim_bench.PERIOD
+
+
+class FakeBench:
+    """Stands in for the simulator: a comparator is late while its code is
+    below its boundary. Reverse current needs both switches of a conducting
+    pair closed after the current zero, so a pair whose forward and clamp
+    are both late puts a 20 us dip of -3 uA into the vrect pin current just
+    after the zero of its own half cycle."""
+
+    def __init__(self, boundaries, spike=False):
+        self.boundaries = boundaries
+        self.spike = spike
+        self.codes = None
+        self.conditions = []
+
+    def set_condition(self, temp, rail):
+        self.conditions.append((temp, rail))
+
+    def set_codes(self, codes, rail):
+        self.codes = dict(codes)
+
+    def run(self, cycles):
+        time = np.linspace(0, cycles * PERIOD, 20001)
+        current = 20e-6 * np.abs(np.sin(2 * np.pi * time / PERIOD))
+        late = {core: self.codes[core] < boundary for core, boundary in self.boundaries.items()}
+        for forward, clamp, zero in ((("forward", "a"), ("clamp", "b"), PERIOD / 2), (("forward", "b"), ("clamp", "a"), PERIOD)):
+            if late[forward] and late[clamp]:
+                current = np.where((time > zero) & (time < zero + 2e-5), -3e-6, current)
+        if self.spike:
+            # a 1 ns gate coupling spike in the first window reads early
+            current = np.where((time > 0.6e-3) & (time < 0.6e-3 + 1e-9), -56e-6, current)
+        return {"time": time, "i(vsense_r)": current}
+
+
+def test_trim_finds_lowest_early_code_of_each_comparator():
+    boundaries = {("forward", "a"): 11, ("forward", "b"): 3, ("clamp", "a"): 7, ("clamp", "b"): 14}
+    bench = FakeBench(boundaries)
+    codes, history = trim_bench.trim(bench)
+    assert codes == boundaries
+    assert len(history) == 16
+    assert bench.conditions == [(trim_bench.TRIM_TEMP, trim_bench.TRIM_RAIL)]
+
+
+def test_partner_at_code_zero_does_not_steer_the_forward_pass():
+    # clamp b shares forward a's half cycle; in the forward pass both clamps
+    # sit at code 0 and read late, but only forward a's own dip may count
+    boundaries = {("forward", "a"): 5, ("forward", "b"): 9, ("clamp", "a"): 3, ("clamp", "b"): 2}
+    codes, _ = trim_bench.trim(FakeBench(boundaries))
+    assert codes == boundaries
+
+
+def test_comparator_late_at_every_code_ends_at_fifteen():
+    boundaries = {("forward", "a"): 16, ("forward", "b"): 1, ("clamp", "a"): 1, ("clamp", "b"): 1}
+    codes, _ = trim_bench.trim(FakeBench(boundaries))
+    assert codes[("forward", "a")] == 15
+    assert codes[("forward", "b")] == 1
+
+
+def test_clamp_pass_reads_early_when_its_forward_is_never_late():
+    # with forward a early even at code 0, no reverse current can flow in
+    # its half cycle, so clamp b ends on the lowest tested code
+    boundaries = {("forward", "a"): 0, ("forward", "b"): 6, ("clamp", "a"): 9, ("clamp", "b"): 12}
+    codes, _ = trim_bench.trim(FakeBench(boundaries))
+    assert codes[("clamp", "b")] == 1
+    assert codes[("clamp", "a")] == 9
+
+
+def test_coupling_spike_is_not_read_as_reverse_current():
+    boundaries = {core: 4 for core in trim_bench.CORES}
+    codes, _ = trim_bench.trim(FakeBench(boundaries, spike=True))
+    assert codes == boundaries
+
+
+def test_decks_hold_sixteen_trim_pins_and_the_right_load():
+    rated = trim_bench.deck("rated", "header.spice", "cells.spice")
+    held = trim_bench.deck("efficiency", "header.spice", "cells.spice")
+    assert rated.count("vtrim_") == 16 and held.count("vtrim_") == 16
+    assert "rload" in rated and "vhold" not in rated
+    assert "vhold" in held and "rload" not in held

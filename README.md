@@ -30,15 +30,23 @@ committed.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Rail after cold start into 60 kohm | see `signoff/pending` | 1.2 to 1.8 V | `typical` |
-| Efficiency, rated source into 60 kohm, after trim | 94.1 % | at least 70 % | `rated` |
+| Rail after cold start into 60 kohm, mean of the last 2 cycles at 100 ms | 1.427 V | 1.2 to 1.8 V | `typical` |
+| Efficiency, rated source into 60 kohm, after trim | 94.21 % | at least 70 % | `rated` |
+| Rail, rated source into 60 kohm, after trim | 1.484 V | 1.2 to 1.8 V | `rated` |
 | Reverse charge, rated point | 0.002 % | at most 2 % | `rated` |
 | Gate edges of every switch per cycle | 2 | exactly 2 | `rated` |
-| Trim codes (forward a, b; clamp a, b) | 8, 8, 1, 1 | 0 to 15 | `rated` |
+| Trim codes (forward a, b; clamp a, b) | 8, 8, 8, 8 | 0 to 15 | `rated` |
 | Quiescent current at 1.8 V | 0.668 uA | at most 1.5 uA | `quiescent` |
 | Bias reference current | 70.9 nA | 60 to 80 nA | `bias_startup` |
 | Wake level of `ready` | 1.084 V | 0.95 to 1.15 V | `bias_startup` |
 | Bias loop gain margin | 7.95 dB | above 0 dB | `bias_loop` |
+
+At 100 ms the rail still rises by 12 mV in 10 ms toward about 1.48 V, the
+rated rail of the `rated` bench. The cold start is plotted in
+`doc/typical_coldstart.png` (made by `make plots`): the active bridge takes
+over near 38 ms, when the passive bridge has lifted the rail past the wake
+level of the bias, and from then on every switch closes and opens once a
+cycle.
 
 The efficiency row is required with the forward cores extracted; no layout is
 drawn yet, so the figure above is schematic only. Every row that is not met,
