@@ -41,8 +41,8 @@ def pin(core, bit):
 # ============================================================================
 # Deck
 # ============================================================================
-def deck(mode, header, netlist):
-    if mode == "rated":
+def deck(mode, header, netlist, terminal_caps=None):
+    if mode != "efficiency":
         load = f"rload    load 0 {RATED_LOAD:g}\n"
     else:
         load = f"rhold    load hold {HOLD_RESISTOR:g}\nvhold    hold 0 dc {TRIM_RAIL}\n"
@@ -54,6 +54,9 @@ def deck(mode, header, netlist):
             trims += f"{pin(core, bit)} {node}_drive 0 dc 0\nr{node} {node}_drive {node} 10k\n"
             ports.append(node)
     saves = " ".join(PROBES)
+    caps = ""
+    if terminal_caps:
+        caps = f"cterm_a  ina 0 {terminal_caps[0]:g}\ncterm_b  inb 0 {terminal_caps[1]:g}\n"
     return f"""* trim bench, {mode}
 .include {header}
 .include {netlist}
@@ -67,7 +70,7 @@ vsense_r vrect_pin vrect 0
 vsense_d vrect vdd 0
 xboard   vrect 0 board
 vsense_l vrect load 0
-{load}ren      vdd en 100k
+{load}{caps}ren      vdd en 100k
 {trims}.ic v(vrect)={TRIM_RAIL} v(xboard.esr)=0
 .save {saves}
 .end
@@ -78,11 +81,11 @@ vsense_l vrect load 0
 # Simulation helpers
 # ============================================================================
 class Bench:
-    def __init__(self, mode, folder):
+    def __init__(self, mode, folder, terminal_caps=None):
         self.mode = mode
         self.session = Session(echo=False)
         path = folder / f"{mode}.sp"
-        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], terminal_caps))
         self.session.source(path)
 
     def set_codes(self, codes, rail):
@@ -161,26 +164,37 @@ def measurement(bench, codes, temp, rail):
     inside = (time >= start) & (time <= stop)
     level = 0.5 * float(np.mean(data["v(vrect)"][inside]))
     counts = [count for core in CORES for count in measure.edges_per_cycle(time, data[GATES[core]], level, edge_windows)]
+    rail_mean = float(np.mean(data["v(vrect)"][inside]))
+    overshoot = float(max(data["v(ina)"][inside].max(), data["v(inb)"][inside].max())) - rail_mean
     return {
         "efficiency_pct": efficiency,
         "reverse_pct": reverse,
         "edges_max": max(counts),
         "edges_min": min(counts),
-        "vrect_v": float(np.mean(data["v(vrect)"][inside])),
+        "vrect_v": rail_mean,
+        "overshoot_v": overshoot,
     }
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("rated", "efficiency"))
-    mode = parser.parse_args().mode
+    parser.add_argument("mode", choices=("rated", "efficiency", "fixed"))
+    parser.add_argument("--code", type=int, choices=range(16), help="fixed: one code on every comparator, no trim")
+    parser.add_argument("--terminal-caps", type=float, nargs=2, metavar=("INA", "INB"), help="extra capacitance to ground on each terminal")
+    arguments = parser.parse_args()
+    mode = arguments.mode
+    if (mode == "fixed") != (arguments.code is not None):
+        parser.error("--code goes with mode fixed, and only with it")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     rail = float(os.environ["SIGNOFF_VDD"]) if mode == "efficiency" else TRIM_RAIL
 
     try:
-        bench = Bench(mode, folder)
-        codes, history = trim(bench)
+        bench = Bench(mode, folder, arguments.terminal_caps)
+        if mode == "fixed":
+            codes, history = {core: arguments.code for core in CORES}, []
+        else:
+            codes, history = trim(bench)
         figures = measurement(bench, codes, temp, rail)
     except (SimulationError, ValueError) as error:
         print(f"{mode}: simulation failed: {error}")

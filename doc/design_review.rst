@@ -34,8 +34,9 @@ listed in ``signoff/pending``.
        armed node of a closed switch, and an on-resistance floor of 400 ohm
        at ff, 1.8 V.
      - ``efficiency`` and ``rated`` (``edges_min`` = 2 and the rail rows); the
-       trim codes printed by both trim benches. A run with both partners at
-       code 0 released at the next swing: pending.
+       trim codes printed by both trim benches; ``codes_zero`` with every
+       comparator at code 0 (rows ``latest_codes_release`` and
+       ``latest_codes_edges``).
    * - R2
      - One reverse decision per cycle drives two comparators of a pair to one
        code.
@@ -49,19 +50,21 @@ listed in ``signoff/pending``.
        gate edges a cycle.
      - high
      - One-shot: the armed node is reset for about 0.2 us after every
-       opening and ``armed_ok`` blocks a new closure at once; only the other
-       switch on the same terminal re-arms it.
+       opening and ``armed_ok`` blocks a new closure at once. It is set again
+       only when the comparator of the other switch on the same terminal
+       requests, which happens once the terminal has swung to the other rail.
      - ``switch_edges_max`` and ``switch_edges_min`` in ``efficiency``;
-       ``coldstart_takeover``; ``typical_takeover``. A run at code 15 on every
-       comparator: pending.
+       ``coldstart_takeover``; ``typical_takeover``; ``codes_fifteen`` with
+       every comparator at code 15 (rows ``earliest_codes_edges`` and
+       ``earliest_codes_closing``).
    * - R4
      - At ff, 1.8 V a one-step late residual at 100 ohm returns 7.6 % of the
        forward charge.
      - high
      - The trim ends on the lowest code that reads early; the power switches
        are sized for at least 400 ohm at ff, 1.8 V, 70 C.
-     - ``reverse_charge`` at every corner and both rails. The crossing run
-       with codes used at other temperatures: pending.
+     - ``reverse_charge`` at every corner and both rails, with the codes
+       trimmed at 27 C used at 0 C (slow) and 70 C (fast).
    * - R5
      - "Sign of charge" reads early at every code and "any reverse charge"
        late at every code.
@@ -97,8 +100,12 @@ listed in ``signoff/pending``.
        closed (``go`` in every core), so both switches of a pair close
        together. The review's proposed hold of the opening decision was built
        first and dropped: its loop through the switch gate latched on
-       glitches.
-     - A bench with 10 pF and 12 pF on the terminals: pending.
+       glitches. Re-arming reads the terminal's other comparator rather than
+       its switch, because with the partner term a single missed closure
+       otherwise stalled the bridge (seen at slow after nine cycles).
+     - ``unequal_terminals`` with 10 pF on ``ina`` and 12 pF on ``inb``
+       (rows ``unequal_terminals_edges`` and ``unequal_terminals_overshoot``,
+       a terminal at most 0.2 V above the rail).
    * - C2
      - At fast, 1.8 V, 70 C with a late clamp at code 0 and one sigma of
        offset, the clamp never opens and the interlock freezes the bridge

@@ -86,3 +86,11 @@ def test_decks_hold_sixteen_trim_pins_and_the_right_load():
     assert rated.count("vtrim_") == 16 and held.count("vtrim_") == 16
     assert "rload" in rated and "vhold" not in rated
     assert "vhold" in held and "rload" not in held
+
+
+def test_deck_adds_terminal_capacitances_only_when_asked():
+    plain = trim_bench.deck("fixed", "header.spice", "cells.spice")
+    loaded = trim_bench.deck("fixed", "header.spice", "cells.spice", (10e-12, 12e-12))
+    assert "cterm_a" not in plain
+    assert "cterm_a  ina 0 1e-11" in loaded and "cterm_b  inb 0 1.2e-11" in loaded
+    assert "rload" in loaded
