@@ -41,6 +41,19 @@ committed.
 | Wake level of `ready` | 1.084 V | 0.95 to 1.15 V | `bias_startup` |
 | Bias loop gain margin | 7.95 dB | above 0 dB | `bias_loop` |
 
+Across the three corners (tt at 1.5 V and 27 C, slow at ss, 1.2 V and 0 C,
+fast at ff, 1.8 V and 70 C) the sign-off run of CI gave the worst figures
+below, also from the schematic.
+
+| Figure | Worst | Where | Limit | Bench |
+|---|---|---|---|---|
+| Efficiency with the rail held at 1.2 V and 1.8 V, after trim | 91.5 % | fast, 1.2 V | at least 55 % | `efficiency` |
+| Reverse charge, after trim | 0.215 % | fast, 1.8 V | at most 2 % | `efficiency` |
+| Rail, rated source into 60 kohm | 1.479 V | fast | 1.2 to 1.8 V | `rated` |
+| Passive rail from 0 V into 120 kohm | 1.300 V at the stop | slow | at least 1.2 V | `coldstart` |
+| Takeover from 0 V into 120 kohm | every switch, 10 cycles | slow | once a cycle | `coldstart` |
+| Bias loop gain margin | 7.28 dB | fast | above 0 dB | `bias_loop` |
+
 At 100 ms the rail still rises by 12 mV in 10 ms toward about 1.48 V, the
 rated rail of the `rated` bench. The cold start is plotted in
 `doc/typical_coldstart.png` (made by `make plots`): the active bridge takes
@@ -88,4 +101,9 @@ time on 8 cores is recorded in section "CI time" below. Other targets:
 
 ## CI time
 
-Not measured yet on a clean clone.
+`.ci/run` on a clean clone with an empty `HOME` took 1005 s (16.8 min) of
+wall time on 8 cores, for commit "Add fixed-code and unequal-terminal runs
+for the review findings". Most of it is the two 100 ms cold starts of
+`typical` (tt and fast), at about 13 s of CPU for each simulated ms of the
+whole rectifier. On 2 cores the same run is expected to take about four
+times as long.
