@@ -114,7 +114,9 @@ listed in ``signoff/pending``.
      - A new request from an armed core resets the armed node of the closed
        twin (``twin_req``), and the new switch closes once the twin's gate
        reads off.
-     - ``efficiency`` at fast; the same run with mismatch: pending.
+     - Not exercised yet: in every run so far each switch opened on its own
+       threshold, ``codes_zero`` at fast included. A run with one clamp held
+       closed (fast, late code plus offset) is pending.
    * - C3
      - Benches that trim at every corner and rail hide an offset drift between
        the trim condition and the use condition.
