@@ -114,14 +114,12 @@ def trim(bench):
     """Two passes: forward comparators with both clamps at code 0, then the
     clamps with both forward codes at 0. Each step reads every comparator
     under trim in its own half cycle."""
-    codes = {core: 0 for core in CORES}
     history = []
     bench.set_condition(TRIM_TEMP, TRIM_RAIL)
     found = {}
     for kind in ("forward", "clamp"):
         searches = {core: measure.TrimSearch() for core in CORES if core[0] == kind}
-        for core in CORES:
-            codes[core] = 0
+        codes = {core: 0 for core in CORES}
         for step in range(4):
             for core, search in searches.items():
                 codes[core] = search.trial()
@@ -162,9 +160,8 @@ def measurement(bench, codes, temp, rail):
     # where no switch changes state
     edge_windows = measure.whole_cycles(end - PERIOD / 4, PERIOD, MEASURE_CYCLES)
     inside = (time >= start) & (time <= stop)
-    level = 0.5 * float(np.mean(data["v(vrect)"][inside]))
-    counts = [count for core in CORES for count in measure.edges_per_cycle(time, data[GATES[core]], level, edge_windows)]
     rail_mean = float(np.mean(data["v(vrect)"][inside]))
+    counts = [count for core in CORES for count in measure.edges_per_cycle(time, data[GATES[core]], 0.5 * rail_mean, edge_windows)]
     overshoot = float(max(data["v(ina)"][inside].max(), data["v(inb)"][inside].max())) - rail_mean
     return {
         "efficiency_pct": efficiency,
