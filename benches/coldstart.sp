@@ -4,7 +4,7 @@ coldstart: passive cold start, then takeover, into 120 kOhm
 * ----------------------------------------------------------------------------
 .include piezo.spice
 .include ../cells/rectifier.spice
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear trtol=2
 .param enable = 0
 
 * ============================================================================
@@ -44,5 +44,5 @@ reset
 stop when v(vrect) > 1.75
 tran 5u 120m 0 5u uic
 meas tran active_v max v(vrect)
-wrdata coldstart_active.dat v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.xforward_a.switch) v(xdut.xforward_b.switch) v(xdut.xclamp_a.switch) v(xdut.xclamp_b.switch)
+wrdata coldstart_active.dat v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.gate_forward_a) v(xdut.gate_forward_b) v(xdut.gate_clamp_a) v(xdut.gate_clamp_b)
 .endc

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 LATE_LIMIT_A = -1e-6
+OPEN_LEVEL   = 0.9
 TRIM_BITS    = (8, 4, 2, 1)
 TRIM_MAX     = 15
 TRIM_KINDS   = ("forward", "clamp")
@@ -203,6 +204,29 @@ def trim_window(kind, side, t_cycle_start, period):
 
 
 # ============================================================================
+# Rail settling
+# ============================================================================
+def rail_drift(t, v, t_end, period):
+    """Change of v over the whole period that ends at t_end, in volts."""
+    time, (voltage,) = _series(t, v=v)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError("period must be positive")
+    end = _scalar("t_end", t_end)
+    start, stop = _window(time, end - period, end)
+    return float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+
+
+def secant(x0, f0, x1, f1):
+    """Next estimate of the root of f from two points."""
+    x0, f0, x1, f1 = (_scalar(name, value) for name, value in
+                      (("x0", x0), ("f0", f0), ("x1", x1), ("f1", f1)))
+    if f1 == f0:
+        raise ValueError(f"secant: f is {f1:g} at both {x0:g} and {x1:g}")
+    return x1 - f1 * (x1 - x0) / (f1 - f0)
+
+
+# ============================================================================
 # Energy and efficiency
 # ============================================================================
 def energy(t, v, i, t0, t1):
@@ -302,27 +326,39 @@ def edges_per_cycle(t, v, level, windows):
     return counts
 
 
-def opening_thresholds(t, v_diff, v_gate, level, rising):
-    """v_diff at each gate crossing of level in the direction that opens the
-    switch (rising for a PMOS switch, falling for an NMOS switch)."""
-    time, (difference, gate) = _series(t, v_diff=v_diff, v_gate=v_gate)
+def closed_fraction(v_gate, v_rail, pmos):
+    """How far a power switch is closed, 1 fully and 0 open, from its gate:
+    a PMOS switch closes with its gate low, an NMOS switch with it high."""
+    gate = _array("v_gate", v_gate)
+    rail = _array("v_rail", v_rail)
+    if gate.size != rail.size:
+        raise ValueError(f"v_gate has {gate.size} points, v_rail has {rail.size}")
+    if np.any(rail <= 0):
+        raise ValueError("v_rail must be positive")
+    fraction = gate / rail
+    return 1.0 - fraction if _flag("pmos", pmos) else fraction
+
+
+def opening_reading(t, v_diff, closed, partner_closed, after, level=OPEN_LEVEL):
+    """(time, v_diff, partner on) at the first opening of a switch after the
+    time given: its closed fraction falls through level. The partner counts
+    as on while its closed fraction is above one half."""
+    time, (difference, own, partner) = _series(t, v_diff=v_diff, closed=closed,
+                                               partner_closed=partner_closed)
+    after = _scalar("after", after)
     level = _scalar("level", level)
-    direction = 1.0 if _flag("rising", rising) else -1.0
+    if not 0 < level < 1:
+        raise ValueError(f"level must lie between 0 and 1, got {level:g}")
 
-    offset = gate - level
-    nonzero = np.nonzero(offset)[0]
-    before, after = nonzero[:-1], nonzero[1:]
-    opening = ((np.sign(offset[before]) == -direction)
-               & (np.sign(offset[after]) == direction))
-
-    times = []
-    for low, high in zip(before[opening], after[opening]):
-        if high == low + 1:
-            fraction = offset[low] / (offset[low] - offset[high])
-            times.append(time[low] + fraction * (time[high] - time[low]))
-        else:
-            times.append(time[low + 1])
-    return np.interp(np.array(times, dtype=float), time, difference)
+    offset = own - level
+    falling = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0) & (time[:-1] >= after))[0]
+    if falling.size == 0:
+        raise ValueError(f"the switch does not open after {after:g} s")
+    low = falling[0]
+    fraction = offset[low] / (offset[low] - offset[low + 1])
+    moment = float(time[low] + fraction * (time[low + 1] - time[low]))
+    partner_on = bool(np.interp(moment, time, partner) > 0.5)
+    return moment, float(np.interp(moment, time, difference)), partner_on
 
 
 # ============================================================================

@@ -3,7 +3,7 @@ quiescent: idle current of the control circuits with the terminals held
 * quiescent.sp    Idle current from vdd and from the terminals
 * ----------------------------------------------------------------------------
 .include ../cells/rectifier.spice
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear trtol=2
 
 * ============================================================================
 * Supplies and held terminals

@@ -21,16 +21,21 @@ PERIOD         = 2e-3
 RATED_LOAD     = 60e3
 RAIL_CAP       = 470e-9 + 20e-12
 HOLD_RESISTOR  = 100.0
+OPEN_RESISTOR  = 1e12
 TRIM_TEMP      = 27.0
 TRIM_RAIL      = 1.5
 STEP_CYCLES    = 1.3
-SETTLE_CYCLES  = 3
+SETTLE_CYCLES  = 1
 MEASURE_CYCLES = 2
+PROBE_CYCLES   = 2
+SECANT_STEPS   = 3
+DRIFT_LIMIT    = 0.2e-3
+RAIL_RANGE     = (1.0, 1.9)
 TESTER_WINDOW  = 2e-6
-OPTIONS        = ".option method=gear chgtol=1e-16 trtol=1"
+OPTIONS        = ".option method=gear trtol=2"
 
 CORES = (("forward", "a"), ("forward", "b"), ("clamp", "a"), ("clamp", "b"))
-GATES = {core: f"v(xdut.x{core[0]}_{core[1]}.switch)" for core in CORES}
+GATES = {core: f"v(xdut.gate_{core[0]}_{core[1]})" for core in CORES}
 PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", *GATES.values()]
 
 
@@ -41,8 +46,12 @@ def pin(core, bit):
 # ============================================================================
 # Deck
 # ============================================================================
+def held(mode):
+    return mode in ("efficiency", "offset")
+
+
 def deck(mode, header, netlist, terminal_caps=None):
-    if mode != "efficiency":
+    if not held(mode):
         load = f"rload    load 0 {RATED_LOAD:g}\n"
     else:
         load = f"rhold    load hold {HOLD_RESISTOR:g}\nvhold    hold 0 dc {TRIM_RAIL}\n"
@@ -57,6 +66,10 @@ def deck(mode, header, netlist, terminal_caps=None):
     caps = ""
     if terminal_caps:
         caps = f"cterm_a  ina 0 {terminal_caps[0]:g}\ncterm_b  inb 0 {terminal_caps[1]:g}\n"
+    if mode == "offset":
+        # tester pins, open until a ramp is set
+        for side in ("a", "b"):
+            caps += f"vtest_{side}  tester_{side} 0 pwl(0 0 1 0)\nrtest_{side}  tester_{side} in{side} {OPEN_RESISTOR:g}\n"
     return f"""* trim bench, {mode}
 .include {header}
 .include {netlist}
@@ -71,8 +84,7 @@ vsense_d vrect vdd 0
 xboard   vrect 0 board
 vsense_l vrect load 0
 {load}{caps}ren      vdd en 100k
-{trims}.ic v(vrect)={TRIM_RAIL} v(xboard.esr)=0
-.save {saves}
+{trims}.save {saves}
 .end
 """
 
@@ -96,8 +108,23 @@ class Bench:
 
     def set_condition(self, temp, rail):
         self.session.command(f"option temp={temp}")
-        if self.mode == "efficiency":
+        if held(self.mode):
             self.session.command(f"alter vhold = {rail}")
+        self.set_rail(rail)
+
+    def set_piezo(self, peak):
+        self.session.command(f"alter @i.xpiezo.ip[sin] = [ 0 {peak:g} {1 / PERIOD:g} ]")
+
+    def set_tester(self, side, resistance, points=(0.0, 0.0, 1.0, 0.0)):
+        """Drive terminal side through resistance from a piecewise-linear
+        source (time, volts, time, volts, ...)."""
+        values = " ".join(f"{value:g}" for value in points)
+        self.session.command(f"alter @vtest_{side}[pwl] = [ {values} ]")
+        self.session.command(f"alter rtest_{side} = {resistance:g}")
+
+    def set_rail(self, rail):
+        # every run starts with the board capacitor charged to the preset
+        self.session.command(f"alter @c.xboard.cboard[ic] = {rail}")
 
     def run(self, cycles):
         self.session.command("destroy all")
@@ -110,10 +137,11 @@ class Bench:
 # ============================================================================
 # Trim procedure
 # ============================================================================
-def trim(bench):
+def trim(bench, observe=None):
     """Two passes: forward comparators with both clamps at code 0, then the
     clamps with both forward codes at 0. Each step reads every comparator
-    under trim in its own half cycle."""
+    under trim in its own half cycle. observe, if given, sees the codes and
+    waveforms of every step."""
     history = []
     bench.set_condition(TRIM_TEMP, TRIM_RAIL)
     found = {}
@@ -125,6 +153,8 @@ def trim(bench):
                 codes[core] = search.trial()
             bench.set_codes(codes, TRIM_RAIL)
             data = bench.run(STEP_CYCLES)
+            if observe:
+                observe(kind, dict(codes), data)
             for core, search in searches.items():
                 window = measure.trim_window(core[0], core[1], 0.0, PERIOD)
                 # the tester reads the pin through a 2 us average, which the
@@ -139,11 +169,45 @@ def trim(bench):
 
 
 # ============================================================================
+# Rail settling
+# ============================================================================
+def settle(bench, start):
+    """Preset rail at which the rated load holds the rail, found by secant
+    steps on the rail drift a cycle. A preset is judged by its second cycle,
+    after the first has taken the switching to its periodic state."""
+    history = []
+
+    def drift(rail):
+        bench.set_rail(rail)
+        data = bench.run(PROBE_CYCLES)
+        value = measure.rail_drift(data["time"], data["v(vrect)"], data["time"][-1], PERIOD)
+        history.append((rail, value))
+        return value
+
+    # first step from the rail's time constant, then secant steps
+    tau = RATED_LOAD * RAIL_CAP
+    low, high = RAIL_RANGE
+    rail0, drift0 = start, drift(start)
+    rail1 = min(max(rail0 + drift0 * tau / PERIOD, low), high)
+    drift1 = drift(rail1)
+    for _ in range(SECANT_STEPS):
+        if abs(drift1) < DRIFT_LIMIT:
+            break
+        rail2 = min(max(measure.secant(rail0, drift0, rail1, drift1), low), high)
+        rail0, drift0, rail1, drift1 = rail1, drift1, rail2, drift(rail2)
+    return rail1, history
+
+
+# ============================================================================
 # Measurement
 # ============================================================================
-def measurement(bench, codes, temp, rail):
+def measurement(bench, codes, temp, rail, settled=False):
     bench.set_condition(temp, rail)
     bench.set_codes(codes, rail)
+    history = []
+    if settled:
+        rail, history = settle(bench, rail)
+        bench.set_rail(rail)
     data = bench.run(SETTLE_CYCLES + MEASURE_CYCLES)
     time = data["time"]
     end = time[-1]
@@ -163,14 +227,17 @@ def measurement(bench, codes, temp, rail):
     rail_mean = float(np.mean(data["v(vrect)"][inside]))
     counts = [count for core in CORES for count in measure.edges_per_cycle(time, data[GATES[core]], 0.5 * rail_mean, edge_windows)]
     overshoot = float(max(data["v(ina)"][inside].max(), data["v(inb)"][inside].max())) - rail_mean
+    means = [float(np.mean(data["v(vrect)"][(time >= low) & (time <= high)])) for low, high in windows]
     return {
         "efficiency_pct": efficiency,
         "reverse_pct": reverse,
         "edges_max": max(counts),
         "edges_min": min(counts),
         "vrect_v": rail_mean,
+        "drift_mv": 1e3 * (means[-1] - means[-2]),
+        "points_per_cycle": int(np.count_nonzero(time > windows[-1][0])),
         "overshoot_v": overshoot,
-    }
+    }, history
 
 
 def main():
@@ -192,17 +259,19 @@ def main():
             codes, history = {core: arguments.code for core in CORES}, []
         else:
             codes, history = trim(bench)
-        figures = measurement(bench, codes, temp, rail)
+        figures, settling = measurement(bench, codes, temp, rail, settled=mode == "rated")
     except (SimulationError, ValueError) as error:
         print(f"{mode}: simulation failed: {error}")
         return 1
 
     for core, code, late in history:
         print(f"{mode}: trial {core[0]} {core[1]} code {code:2d} reads {'late' if late else 'early'}")
+    for preset, drift in settling:
+        print(f"{mode}: preset {preset:.4f} V drifts {1e3 * drift:+.3f} mV a cycle")
     for core in CORES:
         print(f"code_{core[0]}_{core[1]} = {codes[core]}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

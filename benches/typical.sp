@@ -4,7 +4,7 @@ typical: cold start from 0 V into the rated load
 * ----------------------------------------------------------------------------
 .include piezo.spice
 .include ../cells/rectifier.spice
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear trtol=2
 
 * ============================================================================
 * Source, rectifier and board
@@ -28,5 +28,5 @@ tran 5u 100m 0 5u uic
 meas tran vrect_end avg v(vrect) from=98m to=100m
 set wr_singlescale
 set wr_vecnames
-wrdata typical.dat v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.xforward_a.switch) v(xdut.xforward_b.switch) v(xdut.xclamp_a.switch) v(xdut.xclamp_b.switch)
+wrdata typical.dat v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.gate_forward_a) v(xdut.gate_forward_b) v(xdut.gate_clamp_a) v(xdut.gate_clamp_b)
 .endc

@@ -18,7 +18,7 @@ MIN_PEAK_A = 20e-6
 
 
 def gate(data, name):
-    return data[f"v(xdut.x{name}.switch)"]
+    return data[f"v(xdut.gate_{name})"]
 
 
 def takeover(data, cycles=CYCLES):

@@ -1,8 +1,7 @@
 * ============================================================================
 * rectifier.spice    Synchronous piezo rectifier, top level
 * ============================================================================
-* Instantiates the leaf cells by name; decks include this file and the
-* leaf cells come from the sign-off netlist.
+* Decks include this file; the leaf cells come from the sign-off netlist.
 
 .subckt rectifier ina inb vrect vdd pgnd vss en
 + trim_forward_a3 trim_forward_a2 trim_forward_a1 trim_forward_a0
@@ -16,24 +15,36 @@
 xbias    vdd vss en ready bias_fa bias_fb bias_ca bias_cb bias
 
 * ============================================================================
-* Active bridge
+* Cores
 * ============================================================================
-* Each core takes the comparator request of the other switch on its own
-* terminal (terminal_req), the gate state and request of the same-type switch
-* on the other terminal (twin_on, twin_req), and those of the switch it
-* conducts with (partner_on, partner_req).
-xforward_a ina vrect vdd vss bias_fa ready req_clamp_a on_forward_b req_forward_b
-+ on_clamp_b req_clamp_b trim_forward_a3 trim_forward_a2 trim_forward_a1
-+ trim_forward_a0 on_forward_a req_forward_a forward_core
-xforward_b inb vrect vdd vss bias_fb ready req_clamp_b on_forward_a req_forward_a
-+ on_clamp_a req_clamp_a trim_forward_b3 trim_forward_b2 trim_forward_b1
-+ trim_forward_b0 on_forward_b req_forward_b forward_core
-xclamp_a   ina pgnd  vdd vss bias_ca ready req_forward_a on_clamp_b req_clamp_b
-+ on_forward_b req_forward_b trim_clamp_a3 trim_clamp_a2 trim_clamp_a1
-+ trim_clamp_a0 on_clamp_a req_clamp_a clamp_core
-xclamp_b   inb pgnd  vdd vss bias_cb ready req_forward_b on_clamp_a req_clamp_a
-+ on_forward_a req_forward_a trim_clamp_b3 trim_clamp_b2 trim_clamp_b1
-+ trim_clamp_b0 on_clamp_b req_clamp_b clamp_core
+xforward_a ina vrect vdd vss bias_fa trim_forward_a3 trim_forward_a2
++ trim_forward_a1 trim_forward_a0 out_forward_a gate_forward_a forward_core
+xforward_b inb vrect vdd vss bias_fb trim_forward_b3 trim_forward_b2
++ trim_forward_b1 trim_forward_b0 out_forward_b gate_forward_b forward_core
+xclamp_a   ina pgnd  vdd vss bias_ca trim_clamp_a3 trim_clamp_a2
++ trim_clamp_a1 trim_clamp_a0 out_clamp_a gate_clamp_a clamp_core
+xclamp_b   inb pgnd  vdd vss bias_cb trim_clamp_b3 trim_clamp_b2
++ trim_clamp_b1 trim_clamp_b0 out_clamp_b gate_clamp_b clamp_core
+
+* ============================================================================
+* Drivers
+* ============================================================================
+* Each driver takes the request of the other switch on its own terminal
+* (terminal_req), the gate state and request of the same-type switch on the
+* other terminal (twin_on, twin_req), and those of the switch it conducts
+* with (partner_on, partner_req).
+xdrive_forward_a out_forward_a gate_forward_a vdd vss bias_fa ready
++ req_clamp_a on_forward_b req_forward_b on_clamp_b req_clamp_b
++ on_forward_a req_forward_a forward_driver
+xdrive_forward_b out_forward_b gate_forward_b vdd vss bias_fb ready
++ req_clamp_b on_forward_a req_forward_a on_clamp_a req_clamp_a
++ on_forward_b req_forward_b forward_driver
+xdrive_clamp_a   out_clamp_a gate_clamp_a vdd vss bias_ca ready
++ req_forward_a on_clamp_b req_clamp_b on_forward_b req_forward_b
++ on_clamp_a req_clamp_a clamp_driver
+xdrive_clamp_b   out_clamp_b gate_clamp_b vdd vss bias_cb ready
++ req_forward_b on_clamp_a req_clamp_a on_forward_a req_forward_a
++ on_clamp_b req_clamp_b clamp_driver
 
 * ============================================================================
 * Passive bridge
@@ -60,23 +71,32 @@ xdec11   vrect pgnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Estimated wire loads
 * ============================================================================
 * Metal 1 to 3 over field at about 0.1 fF/um, for the route lengths of a
-* 300 x 300 um floor plan with the cores at the corners.
-cw_ina   ina   vss 60f
-cw_inb   inb   vss 60f
-cw_vrect vrect vss 80f
-cw_vdd   vdd   vss 80f
-cw_ready ready vss 40f
-cw_bfa   bias_fa vss 20f
-cw_bfb   bias_fb vss 20f
-cw_bca   bias_ca vss 20f
-cw_bcb   bias_cb vss 20f
-cw_ofa   on_forward_a vss 40f
-cw_ofb   on_forward_b vss 40f
-cw_oca   on_clamp_a   vss 40f
-cw_ocb   on_clamp_b   vss 40f
+* 300 x 300 um floor plan with the cores at the corners and each driver
+* beside its core.
+cw_ina   ina           vss 60f
+cw_inb   inb           vss 60f
+cw_vrect vrect         vss 80f
+cw_vdd   vdd           vss 80f
+cw_ready ready         vss 40f
+cw_bfa   bias_fa       vss 20f
+cw_bfb   bias_fb       vss 20f
+cw_bca   bias_ca       vss 20f
+cw_bcb   bias_cb       vss 20f
+cw_ofa   on_forward_a  vss 40f
+cw_ofb   on_forward_b  vss 40f
+cw_oca   on_clamp_a    vss 40f
+cw_ocb   on_clamp_b    vss 40f
 cw_rfa   req_forward_a vss 30f
 cw_rfb   req_forward_b vss 30f
 cw_rca   req_clamp_a   vss 30f
 cw_rcb   req_clamp_b   vss 30f
+cw_cfa   out_forward_a vss 5f
+cw_cfb   out_forward_b vss 5f
+cw_cca   out_clamp_a   vss 5f
+cw_ccb   out_clamp_b   vss 5f
+cw_gfa   gate_forward_a vss 5f
+cw_gfb   gate_forward_b vss 5f
+cw_gca   gate_clamp_a  vss 5f
+cw_gcb   gate_clamp_b  vss 5f
 
 .ends rectifier

@@ -28,8 +28,8 @@ def main(run_folder, output):
     last = time > time[-1] - 4
     axes[1].plot(time[last], data["v(ina)"][last], lw=1, label="ina")
     axes[1].plot(time[last], data["v(inb)"][last], lw=1, label="inb")
-    axes[1].plot(time[last], 0.3 * data["v(xdut.xforward_a.switch)"][last] + 2.0, lw=1, label="forward a gate (scaled)")
-    axes[1].plot(time[last], 0.3 * data["v(xdut.xclamp_b.switch)"][last] - 0.9, lw=1, label="clamp b gate (scaled)")
+    axes[1].plot(time[last], 0.3 * data["v(xdut.gate_forward_a)"][last] + 2.0, lw=1, label="forward a gate (scaled)")
+    axes[1].plot(time[last], 0.3 * data["v(xdut.gate_clamp_b)"][last] - 0.9, lw=1, label="clamp b gate (scaled)")
     axes[1].set(xlabel="time (ms)", ylabel="V")
     axes[1].legend(fontsize=7, loc="upper right", ncol=2)
     axes[1].grid(alpha=0.3)

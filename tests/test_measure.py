@@ -111,6 +111,38 @@ def test_trim_window_rejects(kind, side, period):
 
 
 # ============================================================================
+# Rail settling
+# ============================================================================
+def test_rail_drift_of_rippled_ramp():
+    # 3 mV a cycle under a 10 mV ripple at the cycle's own frequency
+    t = grid(5 * PERIOD, 4000, 11)
+    rail = 1.4 + 1.5 * t + 0.01 * np.sin(OMEGA * t)
+    assert measure.rail_drift(t, rail, 4 * PERIOD, PERIOD) == pytest.approx(3e-3, rel=1e-3)
+    assert measure.rail_drift(t, 1.5 - 1.5 * t, 4 * PERIOD, PERIOD) == pytest.approx(-3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("t_end, period", [(0.5 * PERIOD, PERIOD), (6 * PERIOD, PERIOD), (4 * PERIOD, 0.0), (None, PERIOD)])
+def test_rail_drift_rejects(t_end, period):
+    t = grid(5 * PERIOD, 100, 12)
+    with pytest.raises(ValueError):
+        measure.rail_drift(t, np.ones_like(t), t_end, period)
+
+
+def test_secant_finds_root_of_line_from_either_side():
+    line = lambda x: -0.07 * (x - 1.46)
+    assert measure.secant(1.5, line(1.5), 1.3, line(1.3)) == pytest.approx(1.46)
+    assert measure.secant(1.3, line(1.3), 1.5, line(1.5)) == pytest.approx(1.46)
+    assert measure.secant(1.2, line(1.2), 1.4, line(1.4)) == pytest.approx(1.46)
+
+
+def test_secant_rejects_flat_and_missing():
+    with pytest.raises(ValueError):
+        measure.secant(1.3, 1e-3, 1.5, 1e-3)
+    with pytest.raises(ValueError):
+        measure.secant(1.3, None, 1.5, 1e-3)
+
+
+# ============================================================================
 # Energy and efficiency
 # ============================================================================
 def test_energy_of_sines():
@@ -276,20 +308,55 @@ def test_edges_per_cycle_rejects_bad_windows():
         measure.edges_per_cycle(t, np.zeros_like(t), 0.9, [(0.0, 1e-3, 2e-3)])
 
 
-def test_opening_thresholds_pick_direction():
-    t = grid(PERIOD, 20000, seed=7, breakpoints=[0.8e-3, 0.802e-3, 1.4e-3, 1.402e-3])
-    v_diff = -5e-3 + 10.0 * t
-    v_gate = pulses(t, [(0.8e-3, 1.4e-3)])
+def opening_waveforms(dut_open, partner_open):
+    dense = np.concatenate([np.linspace(edge - 1e-7, edge + 1e-7, 201) for edge in (dut_open, partner_open)])
+    t = grid(2e-3, 20000, seed=8, breakpoints=dense)
+    rail = np.full_like(t, 1.5)
+    # PMOS gate rising over 40 ns at dut_open, NMOS partner falling
+    gate = 1.5 * np.clip((t - dut_open) / 40e-9 + 0.5, 0, 1)
+    partner = 1.5 * (1 - np.clip((t - partner_open) / 40e-9 + 0.5, 0, 1))
+    # sensed drop falling through zero at 0.1 mV/us, 1.3 mV at 1 ms
+    drop = 1.3e-3 - 100.0 * (t - 1e-3)
+    return t, drop, measure.closed_fraction(gate, rail, True), measure.closed_fraction(partner, rail, False)
 
-    rising = measure.opening_thresholds(t, v_diff, v_gate, 0.9, True)
-    falling = measure.opening_thresholds(t, v_diff, v_gate, 0.9, False)
-    assert rising == pytest.approx([-5e-3 + 10.0 * 0.801e-3], abs=1e-9)
-    assert falling == pytest.approx([-5e-3 + 10.0 * 1.401e-3], abs=1e-9)
 
-    flat = measure.opening_thresholds(t, v_diff, np.zeros_like(t), 0.9, True)
-    assert isinstance(flat, np.ndarray) and flat.size == 0
+def test_opening_reading_of_first_switch_to_open():
+    t, drop, own, partner = opening_waveforms(1e-3, 1.05e-3)
+    moment, value, partner_on = measure.opening_reading(t, drop, own, partner, 0.1e-3)
+    # 90 % closed is 4 ns into a 40 ns edge centred on 1 ms
+    assert moment == pytest.approx(1e-3 - 16e-9, abs=1e-10)
+    assert value == pytest.approx(1.3e-3, abs=2e-6)
+    assert partner_on
+
+
+def test_opening_reading_flags_a_partner_that_opened_first():
+    t, drop, own, partner = opening_waveforms(1.05e-3, 1e-3)
+    moment, value, partner_on = measure.opening_reading(t, drop, own, partner, 0.1e-3)
+    assert moment == pytest.approx(1.05e-3 - 16e-9, abs=1e-10)
+    assert value == pytest.approx(-3.7e-3, abs=2e-6)
+    assert not partner_on
+
+
+def test_closed_fraction_by_switch_type():
+    assert measure.closed_fraction([0.0, 1.5], [1.5, 1.5], True) == pytest.approx([1.0, 0.0])
+    assert measure.closed_fraction([0.0, 1.5], [1.5, 1.5], False) == pytest.approx([0.0, 1.0])
     with pytest.raises(ValueError):
-        measure.opening_thresholds(t, v_diff, v_gate, 0.9, "rising")
+        measure.closed_fraction([0.0, 1.5], [1.5, 0.0], True)
+    with pytest.raises(ValueError):
+        measure.closed_fraction([0.0, 1.5], [1.5], True)
+
+
+def test_opening_reading_skips_the_start_and_needs_an_opening():
+    t, drop, own, partner = opening_waveforms(1e-3, 1.05e-3)
+    start = np.where(t < 1e-6, 0.0, own)
+    start[:5] = 1.0
+    assert measure.opening_reading(t, drop, start, partner, 0.1e-3)[0] == pytest.approx(1e-3 - 16e-9, abs=1e-10)
+    with pytest.raises(ValueError):
+        measure.opening_reading(t, drop, own, partner, 1.2e-3)
+    with pytest.raises(ValueError):
+        measure.opening_reading(t, drop, np.ones_like(t), partner, 0.1e-3)
+    with pytest.raises(ValueError):
+        measure.opening_reading(t, drop, own, partner, 0.1e-3, level=1.0)
 
 
 # ============================================================================
@@ -372,7 +439,7 @@ CALLS = {
     "edges":         lambda t, y, t0, t1: measure.edges(t, y, 0.5, t0, t1),
     "efficiency":    lambda t, y, t0, t1: measure.efficiency_pct(
         t, y, y, y, y, y, y, 1e-9, t0, t1),
-    "thresholds":    lambda t, y, t0, t1: measure.opening_thresholds(t, y, y, 0.5, True),
+    "reading":       lambda t, y, t0, t1: measure.opening_reading(t, y, y, y, t0),
 }
 
 BAD = {
@@ -391,9 +458,9 @@ BAD = {
 }
 
 
-# opening_thresholds takes no window
+# opening_reading takes a start time, not a window
 PAIRS = [(name, case) for name in CALLS for case in BAD
-         if not (name == "thresholds" and case.startswith("window"))]
+         if not (name == "reading" and case.startswith("window"))]
 
 
 @pytest.mark.parametrize("name, case", PAIRS)

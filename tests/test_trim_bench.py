@@ -94,3 +94,40 @@ def test_deck_adds_terminal_capacitances_only_when_asked():
     assert "cterm_a" not in plain
     assert "cterm_a  ina 0 1e-11" in loaded and "cterm_b  inb 0 1.2e-11" in loaded
     assert "rload" in loaded
+
+
+class RailBench:
+    """Rail with the rated load's time constant: a preset v drifts by
+    (settled - v) (1 - exp(-T / tau)) in its second cycle."""
+
+    def __init__(self, settled, gain=1.0):
+        self.settled = settled
+        self.gain = gain
+        self.rail = None
+        self.presets = []
+
+    def set_rail(self, rail):
+        self.rail = rail
+        self.presets.append(rail)
+
+    def run(self, cycles):
+        tau = trim_bench.RATED_LOAD * trim_bench.RAIL_CAP
+        time = np.linspace(0, cycles * PERIOD, 2001)
+        rail = self.settled + (self.rail - self.settled) * np.exp(-self.gain * time / tau)
+        return {"time": time, "v(vrect)": rail + 5e-3 * np.sin(2 * np.pi * time / PERIOD)}
+
+
+@pytest.mark.parametrize("settled, start", [(1.455, 1.5), (1.62, 1.5), (1.31, 1.2)])
+def test_settle_lands_on_the_rail_the_load_holds(settled, start):
+    rail, history = trim_bench.settle(RailBench(settled), start)
+    assert rail == pytest.approx(settled, abs=3e-3)
+    assert abs(history[-1][1]) < trim_bench.DRIFT_LIMIT
+    assert history[0][0] == start
+
+
+def test_settle_converges_when_the_time_constant_is_off():
+    # a load twice as fast as the rated one: the first step overshoots
+    bench = RailBench(1.44, gain=2.0)
+    rail, history = trim_bench.settle(bench, 1.5)
+    assert rail == pytest.approx(1.44, abs=3e-3)
+    assert len(history) <= 2 + trim_bench.SECANT_STEPS

@@ -21,13 +21,13 @@ def bridge(cycles=4, stuck=None, peak=50e-6):
         "time": time,
         "v(vrect)": rail,
         "i(vsense_a)": peak * np.sin(2 * np.pi * time / PERIOD),
-        "v(xdut.xforward_a.switch)": np.where(first, 0.0, 1.5),
-        "v(xdut.xforward_b.switch)": np.where(second, 0.0, 1.5),
-        "v(xdut.xclamp_a.switch)": np.where(second, 1.5, 0.0),
-        "v(xdut.xclamp_b.switch)": np.where(first, 1.5, 0.0),
+        "v(xdut.gate_forward_a)": np.where(first, 0.0, 1.5),
+        "v(xdut.gate_forward_b)": np.where(second, 0.0, 1.5),
+        "v(xdut.gate_clamp_a)": np.where(second, 1.5, 0.0),
+        "v(xdut.gate_clamp_b)": np.where(first, 1.5, 0.0),
     }
     if stuck:
-        data[f"v(xdut.x{stuck}.switch)"] = np.full_like(time, 1.5 if stuck.startswith("forward") else 0.0)
+        data[f"v(xdut.gate_{stuck})"] = np.full_like(time, 1.5 if stuck.startswith("forward") else 0.0)
     return data
 
 
@@ -52,6 +52,6 @@ def test_small_terminal_current_fails():
 
 def test_missing_gate_raises():
     data = bridge()
-    del data["v(xdut.xclamp_a.switch)"]
+    del data["v(xdut.gate_clamp_a)"]
     with pytest.raises(KeyError):
         typical_post.takeover(data)
