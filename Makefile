@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all tables typical coldstart quiescent bias plots test signoff clean
+.PHONY: all tables typical coldstart quiescent bias crossings plots layout layout-plot test signoff clean
 
 all: test signoff
 
@@ -31,10 +31,25 @@ bias:
 	signoff sim $(CONFIG) bias_loop --corner tt
 
 # ============================================================================
+# Range crossings (outside CI, writes doc/corners.rst)
+# ============================================================================
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# ============================================================================
 # Datasheet plots (generated from a typical run)
 # ============================================================================
 plots: typical
 	$(PYTHON) doc/plot_typical.py build/signoff/rectifier.sim.typical/spec/typical/tt doc/typical_coldstart.png
+
+# ============================================================================
+# Drawn forward core (hand-placed gdstk script) and its picture
+# ============================================================================
+layout:
+	$(PYTHON) layout/forward_core.py build/layout/forward_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/forward_core.gds doc/forward_core_layout.png
 
 # ============================================================================
 # Tests and sign-off

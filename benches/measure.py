@@ -8,6 +8,7 @@ import numpy as np
 
 LATE_LIMIT_A = -1e-6
 OPEN_LEVEL   = 0.9
+CLOSED_LEVEL = 0.99
 TRIM_BITS    = (8, 4, 2, 1)
 TRIM_MAX     = 15
 TRIM_KINDS   = ("forward", "clamp")
@@ -341,14 +342,17 @@ def closed_fraction(v_gate, v_rail, pmos):
 
 def opening_reading(t, v_diff, closed, partner_closed, after, level=OPEN_LEVEL):
     """(time, v_diff, partner on) at the first opening of a switch after the
-    time given: its closed fraction falls through level. The partner counts
-    as on while its closed fraction is above one half."""
+    time given. The opening is where its closed fraction falls through
+    level, and v_diff is read at the last point before the gate began to
+    move, because the terminal leaves the switch's drop within the gate
+    edge. The partner counts as on while its closed fraction is above one
+    half."""
     time, (difference, own, partner) = _series(t, v_diff=v_diff, closed=closed,
                                                partner_closed=partner_closed)
     after = _scalar("after", after)
     level = _scalar("level", level)
-    if not 0 < level < 1:
-        raise ValueError(f"level must lie between 0 and 1, got {level:g}")
+    if not 0 < level < CLOSED_LEVEL:
+        raise ValueError(f"level must lie between 0 and {CLOSED_LEVEL}, got {level:g}")
 
     offset = own - level
     falling = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0) & (time[:-1] >= after))[0]
@@ -357,8 +361,36 @@ def opening_reading(t, v_diff, closed, partner_closed, after, level=OPEN_LEVEL):
     low = falling[0]
     fraction = offset[low] / (offset[low] - offset[low + 1])
     moment = float(time[low] + fraction * (time[low + 1] - time[low]))
+    held = np.nonzero(own[:low + 1] >= CLOSED_LEVEL)[0]
+    if held.size == 0 or time[held[-1]] < after:
+        raise ValueError(f"the switch is not fully closed before its opening at {moment:g} s")
     partner_on = bool(np.interp(moment, time, partner) > 0.5)
-    return moment, float(np.interp(moment, time, difference)), partner_on
+    return moment, float(difference[held[-1]]), partner_on
+
+
+def opening_times(t, closed, after, level=OPEN_LEVEL):
+    """Every time after the one given at which a switch's closed fraction
+    falls through level."""
+    time, (own,) = _series(t, closed=closed)
+    after = _scalar("after", after)
+    level = _scalar("level", level)
+    offset = own - level
+    falling = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0) & (time[:-1] >= after))[0]
+    fraction = offset[falling] / (offset[falling] - offset[falling + 1])
+    return time[falling] + fraction * (time[falling + 1] - time[falling])
+
+
+def held_at_requests(t, request, closed, level, after):
+    """How many rises of a request through level, after the time given,
+    find the switch still closed."""
+    time, (twin, own) = _series(t, request=request, closed=closed)
+    level = _scalar("level", level)
+    after = _scalar("after", after)
+    offset = twin - level
+    rising = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0) & (time[:-1] >= after))[0]
+    fraction = offset[rising] / (offset[rising] - offset[rising + 1])
+    moments = time[rising] + fraction * (time[rising + 1] - time[rising])
+    return int(np.count_nonzero(np.interp(moments, time, own) > OPEN_LEVEL))
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure, trim_bench  # noqa: E402
+from benches import measure, tester, trim_bench  # noqa: E402
 from benches.ngspice_session import SimulationError  # noqa: E402
 from benches.trim_bench import CORES, GATES, PERIOD, STEP_CYCLES, TRIM_RAIL, TRIM_TEMP  # noqa: E402
 
@@ -20,14 +20,8 @@ CODE_LATE       = 0
 CODE_MID        = 8
 CODE_EARLY      = 15
 READ_AFTER      = 0.1e-3
-TESTER_RESISTOR = 10e3
 HOLD_RESISTOR   = 100.0
 HOLD_BEYOND     = 0.05
-RAMP_FROM       = 0.2
-RAMP_TO         = -0.1
-RAMP_LEAD       = 80e-6
-RAMP_TIME       = 200e-6
-RAMP_TAIL       = 40e-6
 
 PARTNER = {("forward", "a"): ("clamp", "b"), ("clamp", "b"): ("forward", "a"),
            ("forward", "b"): ("clamp", "a"), ("clamp", "a"): ("forward", "b")}
@@ -77,19 +71,23 @@ def ramp_run(bench, core, code, readings):
     other = "b" if core[1] == "a" else "a"
     base = TRIM_RAIL if core[0] == "forward" else 0.0
     hold = (TRIM_RAIL + HOLD_BEYOND) if partner[0] == "forward" else -HOLD_BEYOND
-    start, stop = base + sign * RAMP_FROM, base + sign * RAMP_TO
+    points = tester.ramp_points(base, sign)
     bench.set_piezo(0.0)
-    bench.set_tester(core[1], TESTER_RESISTOR,
-                     (0.0, start, RAMP_LEAD, start, RAMP_LEAD + RAMP_TIME, stop))
+    # start the piezo capacitance charged, or the 2 nF would hold the forced
+    # terminal back behind the ramp's rise
+    start = points[1] - hold
+    bench.set_piezo_charge(start if core[1] == "a" else -start)
+    bench.set_tester(core[1], tester.RESISTOR, points)
     bench.set_tester(other, HOLD_RESISTOR, (0.0, hold, 1.0, hold))
     bench.set_codes({each: code if each == core else CODE_LATE for each in CORES}, TRIM_RAIL)
-    data = bench.run((RAMP_LEAD + RAMP_TIME + RAMP_TAIL) / PERIOD)
-    value, partner_on = read(data, core, RAMP_LEAD / 2)
+    data = bench.run(tester.RUN_TIME / PERIOD)
+    value, partner_on = read(data, core, tester.RAMP_LEAD / 2)
     readings[(core, code)] = (value, partner_on, "ramp")
 
     # back to the rated source
     for side in ("a", "b"):
         bench.set_tester(side, trim_bench.OPEN_RESISTOR)
+    bench.set_piezo_charge(0.0)
     bench.set_piezo(PEAK_CURRENT)
 
 

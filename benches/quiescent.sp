@@ -28,14 +28,16 @@ xdut     ina inb vrect vdd 0 0 en
 
 .control
 tran 5u 8m 0 20u uic
-let supply_na = -i(vsupply) * 1e9
+* the rail source counts too: at ff and 70 C the rail leaks out through
+* the terminal held at pgnd, which the terminal sum alone would subtract
+let supply_na = -(i(vsupply) + i(vrail)) * 1e9
 let terminal_na = -(i(vterm_a) + i(vterm_b)) * 1e9
-meas tran vdd_a_na  avg supply_na   from=2m to=4m
+meas tran supply_a_na  avg supply_na   from=2m to=4m
 meas tran term_a_na avg terminal_na from=2m to=4m
-meas tran vdd_b_na  avg supply_na   from=6m to=8m
+meas tran supply_b_na  avg supply_na   from=6m to=8m
 meas tran term_b_na avg terminal_na from=6m to=8m
-let state_a = (vdd_a_na + term_a_na) / 1000
-let state_b = (vdd_b_na + term_b_na) / 1000
+let state_a = (supply_a_na + term_a_na) / 1000
+let state_b = (supply_b_na + term_b_na) / 1000
 let worst = state_a
 if state_b > state_a
   let worst = state_b

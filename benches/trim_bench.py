@@ -31,12 +31,15 @@ PROBE_CYCLES   = 2
 SECANT_STEPS   = 3
 DRIFT_LIMIT    = 0.2e-3
 RAIL_RANGE     = (1.0, 1.9)
+RELEASE_PEAK   = 15e-6
+RELEASE_LATE   = ("clamp", "b")
 TESTER_WINDOW  = 2e-6
 OPTIONS        = ".option method=gear trtol=2"
 
 CORES = (("forward", "a"), ("forward", "b"), ("clamp", "a"), ("clamp", "b"))
 GATES = {core: f"v(xdut.gate_{core[0]}_{core[1]})" for core in CORES}
-PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", *GATES.values()]
+REQUESTS = [f"v(xdut.req_{core[0]}_{core[1]})" for core in CORES]
+PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", *GATES.values(), *REQUESTS]
 
 
 def pin(core, bit):
@@ -47,7 +50,7 @@ def pin(core, bit):
 # Deck
 # ============================================================================
 def held(mode):
-    return mode in ("efficiency", "offset")
+    return mode in ("efficiency", "offset", "release")
 
 
 def deck(mode, header, netlist, terminal_caps=None):
@@ -114,6 +117,10 @@ class Bench:
 
     def set_piezo(self, peak):
         self.session.command(f"alter @i.xpiezo.ip[sin] = [ 0 {peak:g} {1 / PERIOD:g} ]")
+
+    def set_piezo_charge(self, volts):
+        # ina - inb at the start of each run
+        self.session.command(f"alter @c.xpiezo.cp[ic] = {volts:g}")
 
     def set_tester(self, side, resistance, points=(0.0, 0.0, 1.0, 0.0)):
         """Drive terminal side through resistance from a piecewise-linear
@@ -237,12 +244,37 @@ def measurement(bench, codes, temp, rail, settled=False):
         "drift_mv": 1e3 * (means[-1] - means[-2]),
         "points_per_cycle": int(np.count_nonzero(time > windows[-1][0])),
         "overshoot_v": overshoot,
-    }, history
+    }, history, data
+
+
+def release(data, windows):
+    """The late switch inside the windows: how many of its twin's requests
+    found it still closed, and the longest lag of its opening behind its
+    partner's."""
+    time = data["time"]
+    late = RELEASE_LATE
+    twin = (late[0], "b" if late[1] == "a" else "a")
+    partner = ("forward" if late[0] == "clamp" else "clamp", twin[1])
+    rail = data["v(vrect)"]
+    closed = {core: measure.closed_fraction(data[GATES[core]], rail, core[0] == "forward") for core in (late, partner)}
+    level = 0.5 * float(np.mean(rail))
+    start = windows[0][0]
+    held = measure.held_at_requests(time, data[f"v(xdut.req_{twin[0]}_{twin[1]})"], closed[late], level, start)
+    partner_openings = measure.opening_times(time, closed[partner], start - PERIOD / 2)
+    lags = []
+    for moment in measure.opening_times(time, closed[late], start):
+        before = partner_openings[partner_openings <= moment]
+        if before.size == 0:
+            raise ValueError(f"{late[0]} {late[1]} opened at {moment:g} s before any opening of its partner")
+        lags.append(moment - before[-1])
+    if not lags:
+        raise ValueError(f"{late[0]} {late[1]} does not open in the measured cycles")
+    return held, max(lags)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("rated", "efficiency", "fixed"))
+    parser.add_argument("mode", choices=("rated", "efficiency", "fixed", "release"))
     parser.add_argument("--code", type=int, choices=range(16), help="fixed: one code on every comparator, no trim")
     parser.add_argument("--terminal-caps", type=float, nargs=2, metavar=("INA", "INB"), help="extra capacitance to ground on each terminal")
     arguments = parser.parse_args()
@@ -251,15 +283,25 @@ def main():
         parser.error("--code goes with mode fixed, and only with it")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
-    rail = float(os.environ["SIGNOFF_VDD"]) if mode == "efficiency" else TRIM_RAIL
+    rail = float(os.environ["SIGNOFF_VDD"]) if mode in ("efficiency", "release") else TRIM_RAIL
 
     try:
         bench = Bench(mode, folder, arguments.terminal_caps)
         if mode == "fixed":
             codes, history = {core: arguments.code for core in CORES}, []
+        elif mode == "release":
+            # a weak source keeps the late clamp's reverse drop under its
+            # own threshold, so only its partner or its twin can open it
+            codes, history = {core: 0 if core == RELEASE_LATE else 8 for core in CORES}, []
+            bench.set_piezo(RELEASE_PEAK)
         else:
             codes, history = trim(bench)
-        figures, settling = measurement(bench, codes, temp, rail, settled=mode == "rated")
+        figures, settling, data = measurement(bench, codes, temp, rail, settled=mode == "rated")
+        if mode == "release":
+            windows = measure.whole_cycles(data["time"][-1], PERIOD, MEASURE_CYCLES)
+            held_cycles, lag = release(data, windows)
+            figures["held_cycles"] = held_cycles
+            figures["partner_lag_us"] = 1e6 * lag
     except (SimulationError, ValueError) as error:
         print(f"{mode}: simulation failed: {error}")
         return 1

@@ -7,7 +7,7 @@
 + partner_on partner_req on req
 
 * ============================================================================
-* Keeper bias
+* Local bias
 * ============================================================================
 * one unit of the core's PMOS mirror (W 0.5 / L 4, 2.5 nA) sets an NMOS gate
 xpunit   nbias    bias         vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4
@@ -45,21 +45,21 @@ xreqp1   req_x    spent        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xreqp2   req      out          req_x    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtreqn   twin_req_n twin_req     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xtreqn   twin_req_n twin_req   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtreqp   twin_req_n twin_req     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xtreqp   twin_req_n twin_req   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ============================================================================
 * One-shot state
 * ============================================================================
-* spent is set while the switch has been on within about 10 us and either
-* its comparator no longer requests or its twin requests (a closed switch
-* with a late code is released so), and cleared while not ready or while
-* the other comparator on this terminal requests. No input of the set path
-* depends on spent, so the state has no loop that could hold it wrongly.
-* Both keepers are limited to one bias unit and only hold the node
-* against leakage.
+* spent is set once the switch has been on for about 1 us, and up to
+* 10 us after it opens, while its comparator no longer requests or its
+* twin requests (a closed switch with a late code is released so). It is
+* cleared while not ready or while the other comparator on this terminal
+* requests. No input of the set path depends on spent, so the state has
+* no loop that could hold it wrongly. Both keepers are limited to one bias
+* unit and only hold the node against leakage.
 xarm1    spent    terminal_req vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm2    spent    ready_n      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -86,11 +86,15 @@ xkeepp   spent    spent_n      keep_y   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.
 xklimp   keep_y   bias         vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4
 + ad=0.14 as=0.14 pd=1.58 ps=1.58
 
-* late_n falls within about 50 ns of on rising and rises at one bias unit
-* into 30 fF once the switch is open. It is held high while not ready, so
+* late_n falls about 1 us after on rises, through 11 bias units, so a
+* comparator that dips on the terminal step of a closing can open the
+* switch without spending it. It rises at one bias unit into 30 fF, about
+* 10 us, once the switch is open, and is held high while not ready, so
 * ready rising never finds it low.
-xlaten   late_n   on           vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4
+xlaten   late_n   on           late_w   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlatenl  late_w   nbias        vss      vss  sky130_fd_pr__nfet_01v8 w=5.5  l=4 nf=11
++ ad=0.8 as=0.8 pd=11.58 ps=11.58
 xlatep   late_n   on           late_x   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlatel   late_x   bias         vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=4

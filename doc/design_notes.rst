@@ -133,6 +133,87 @@ switches are L = 3 um. Cycling ``en`` left ``ready`` high with the reference
 off at slow because detector nodes floated; they are now held while ``en``
 is low.
 
+1.12 Switching that followed the integration tolerance
+------------------------------------------------------
+
+The first-cut driver switched differently at each setting of ``trtol``. At
+ff with the default ``trtol`` of 7, forward a closed and opened again 7 us
+later, and clamp a then missed several cycles (steady-state runs from a
+1.45 V preset, probed at every accepted point). The whole closing fell
+into one 2 us step, and in the next 0.8 us step the armed node dropped from
+1.45 V to 0.24 V although its reset device was off at both ends of the
+step. The node's keeper (L = 16 um, about 1 uA at ff) could flip a 0.5 pF
+node inside one step, and the reset path read the gate, which the node
+itself controlled. The node, its keeper and the gate formed a latch while
+the switch was on, and a large implicit step landed on its other state. At
+tt the same loops moved the openings by up to 3.4 us between ``trtol`` 1
+and 7.
+
+This was a race in the circuit, not only an integration error. The rebuilt
+driver (``forward_driver``, ``clamp_driver``) sets its one-shot node
+``spent`` only from inputs that do not depend on it: the comparator, the
+twin's request and ``late_n``, a copy of the gate state that falls within
+about 50 ns of closing and rises at one bias unit (2.5 nA) once the switch
+is open. Both keepers of ``spent`` are limited to one bias unit, so no
+keeper can move the node by more than about 12 fC in a 5 us step. With
+that driver a setting and its reference (``reltol`` and ``chgtol`` ten
+times tighter, ``trtol`` 1) gave the same gate edges within 0.08 us at
+``trtol`` 2 and 0.41 us at ``trtol`` 3 at all three corners (section 2).
+
+1.13 Pair opening decided by the integrator
+-------------------------------------------
+
+With the new state node but the raw comparator request exported to the
+partner, the two switches of a pair sometimes opened 2 to 4 us apart, in a
+different order at each tolerance. Once the first switch opened, its
+comparator requested again on the terminal step, and that request held
+the partner closed until the partner's own comparator decided. The request
+that a driver exports is now gated by ``spent``, so the partner opens with
+the first switch. This also removes the case C2 of the review at its
+source (section 1.16).
+
+1.14 Gate kick through the long driver
+--------------------------------------
+
+A final inverter of L = 16 um gave the intended 20 ns gate edges, but its
+gate-drain capacitance was larger than the switch gate. The inverter's
+input edge kicked the PMOS switch gate 0.6 V above the rail before the
+edge began. The gate stage now has short switching devices at its output
+and long, always-on limiters at its supplies.
+
+1.15 First half cycle lost after a preset start
+-----------------------------------------------
+
+From a preset rail every driver set ``spent`` at once: ``late_n`` started
+at 0 V, so the set path conducted as soon as ``ready`` rose. ``late_n`` is
+now held high while ``ready`` is low.
+
+1.16 Late clamp held by its partner's request
+---------------------------------------------
+
+The review's case C2 (a late clamp held closed into the next half cycle)
+needed the forward partner's comparator to request again after its
+opening, which the gated request of 1.13 no longer passes on. In the
+``twin_release`` bench, with clamp b at code 0 and a 15 uA source at fast,
+its reverse drop never reaches its own threshold, and it opens within 10 ns
+of forward a in every measured cycle. The twin's request still sets ``spent`` of a
+closed switch. No run has reached that path since the gated request was
+added.
+
+1.17 Comparator dip at a hard closing
+------------------------------------
+
+The first tester ramp drove the terminal 200 mV past the rail before
+``ready`` rose. The switch then closed on a 200 mV step, and the comparator
+output, a high-impedance node, followed the terminal's fall through the
+input device's capacitance and dipped below the first inverter's threshold
+0.2 us later. The switch opened and, being one-shot, stayed open for the
+ramp. The same step can occur at takeover, when ``ready`` rises while the
+passive bridge conducts. ``late_n`` now falls about 1 us after the switch
+closes, through 11 bias units, so a dip inside that time opens the switch
+without spending it, and the switch closes again when the comparator
+recovers. The tester ramp now rises at 20 mV/us, as the rated source does.
+
 2. Simulation cost
 ==================
 

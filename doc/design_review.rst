@@ -9,11 +9,12 @@ Design review of the rectifier
 1. Findings
 ===========
 
-The plan was reviewed twice by reading, with each fault worked as a concrete
-case. The table below lists every fault found, the fix now in the circuit or
-the bench, and the test or run that covers it. R1 to R7 come from the first
-review of the architecture, C1 to C4 from the second review of the plan and
-the specification. "Pending" means the covering run is not built yet and is
+The plan was reviewed three times by reading, with each fault worked as a
+concrete case. The table below lists every fault found, the fix now in the
+circuit or the bench, and the test or run that covers it. R1 to R7 come from
+the first review of the architecture, C1 to C4 from the second review of the
+plan and the specification, and R8 to R12 from the review of the first
+transistor-level cut. "Pending" means the covering run is not built yet and is
 listed in ``signoff/pending``.
 
 .. list-table::
@@ -111,12 +112,15 @@ listed in ``signoff/pending``.
        offset, the clamp never opens and the interlock freezes the bridge
        during the forward pass.
      - high
-     - A new request from an armed core resets the armed node of the closed
-       twin (``twin_req``), and the new switch closes once the twin's gate
-       reads off.
-     - Not exercised yet: in every run so far each switch opened on its own
-       threshold, ``codes_zero`` at fast included. A run with one clamp held
-       closed (fast, late code plus offset) is pending.
+     - A driver exports its comparator's request only while it is armed, so
+       the forward partner's request on the terminal step of its own opening
+       no longer holds the clamp, and the partner term opens the clamp with
+       it. A twin's request still sets ``spent`` of a closed switch, and the
+       new switch closes once the twin's gate reads off; no run has reached
+       that path since the gated request was added.
+     - ``twin_release`` at fast: clamp b at code 0 under a 15 uA source,
+       whose reverse drop never reaches its own threshold (rows
+       ``late_clamp_not_held`` and ``late_clamp_follows_partner``).
    * - C3
      - Benches that trim at every corner and rail hide an offset drift between
        the trim condition and the use condition.
@@ -132,3 +136,51 @@ listed in ``signoff/pending``.
        once a cycle in the last two cycles and the terminal current reaches
        20 uA.
      - ``typical_takeover`` at tt and fast.
+   * - R8
+     - ``rated`` measured 10 ms after a 1.5 V preset, so its rail was mostly
+       the preset, about 30 mV above the rail that the load holds.
+     - medium
+     - ``rated`` finds the preset at which the rail holds by secant steps on
+       the drift a cycle, stops under 0.2 mV a cycle, and measures from
+       there.
+     - ``rated`` prints ``drift_mv`` beside ``vrect_v`` and its presets;
+       ``rail_rated`` and ``efficiency_rated`` at every corner; unit tests of
+       the secant and the settling loop.
+   * - R9
+     - At 3,200 time points a cycle the whole of CI would pass 120 minutes on
+       two cores once the offset bench was added.
+     - high
+     - Driver rebuilt with gate edges of 11 to 41 ns and without state
+       loops, and ``trtol`` 2 kept after the reference runs of R10.
+     - ``rated`` prints ``points_per_cycle``; the README records the CPU
+       minutes and wall time of a clean-clone ``.ci/run``.
+   * - R10
+     - The switching moved with the integration tolerance, up to 3.4 us at
+       an opening and a wrong reopening at ff.
+     - high
+     - Found to be a race: the armed node, its keeper and the gate formed a
+       latch while the switch was on (design notes 1.12 and 1.13). The
+       one-shot node is now set only from inputs that do not depend on it,
+       and its keepers are limited to one bias unit.
+     - ``reference`` at tt, slow and fast, against ``reltol`` and ``chgtol``
+       ten times tighter and ``trtol`` 1 (``make reference``, results in
+       the design notes, section 2).
+   * - R11
+     - A threshold read at a switch's opening is wrong once the partner has
+       opened first, which halved the apparent trim range.
+     - high
+     - A reading counts only while the partner is still on, with the other
+       type at code 0. Code 0 and any reading taken after the partner opened
+       come from a tester ramp on the pins in the same run.
+     - ``offset`` over 20 seeds prints which switch opened first for every
+       reading; unit tests of the reading rule with the partner opening
+       first and second.
+   * - R12
+     - The drawn core as planned held the whole driver, about 70 logic
+       devices, which a short script could not place and route.
+     - medium
+     - Each core is split into ``*_core`` (comparator, local bias, trim DAC,
+       power switch) and ``*_driver`` (logic and gate drive). Only
+       ``forward_core`` is drawn.
+     - LVS of the drawn ``forward_core`` and ``core_offset`` over 20 seeds on
+       the extracted core (``signoff/forward_core.toml``).

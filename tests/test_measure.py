@@ -325,15 +325,23 @@ def test_opening_reading_of_first_switch_to_open():
     moment, value, partner_on = measure.opening_reading(t, drop, own, partner, 0.1e-3)
     # 90 % closed is 4 ns into a 40 ns edge centred on 1 ms
     assert moment == pytest.approx(1e-3 - 16e-9, abs=1e-10)
-    assert value == pytest.approx(1.3e-3, abs=2e-6)
+    # read just before the edge, 20 ns ahead of its centre
+    assert value == pytest.approx(1.302e-3, abs=1e-6)
     assert partner_on
+
+
+def test_opening_reading_ignores_the_terminal_jump_in_the_gate_edge():
+    t, drop, own, partner = opening_waveforms(1e-3, 1.05e-3)
+    jumped = np.where(own < 0.95, drop - 0.35, drop)
+    _, value, _ = measure.opening_reading(t, jumped, own, partner, 0.1e-3)
+    assert value == pytest.approx(1.302e-3, abs=1e-6)
 
 
 def test_opening_reading_flags_a_partner_that_opened_first():
     t, drop, own, partner = opening_waveforms(1.05e-3, 1e-3)
     moment, value, partner_on = measure.opening_reading(t, drop, own, partner, 0.1e-3)
     assert moment == pytest.approx(1.05e-3 - 16e-9, abs=1e-10)
-    assert value == pytest.approx(-3.7e-3, abs=2e-6)
+    assert value == pytest.approx(-3.698e-3, abs=1e-6)
     assert not partner_on
 
 
@@ -357,6 +365,31 @@ def test_opening_reading_skips_the_start_and_needs_an_opening():
         measure.opening_reading(t, drop, np.ones_like(t), partner, 0.1e-3)
     with pytest.raises(ValueError):
         measure.opening_reading(t, drop, own, partner, 0.1e-3, level=1.0)
+    with pytest.raises(ValueError):
+        measure.opening_reading(t, drop, np.minimum(own, 0.95), partner, 0.1e-3)
+
+
+def test_opening_times_of_two_pulses():
+    t = gate_grid()
+    closed = pulses(t, [(0.6e-3, 1.2e-3), (2.6e-3, 3.2e-3)], high=1.0)
+    times = measure.opening_times(t, closed, 0.1e-3)
+    assert times == pytest.approx([1.2e-3 + 0.2e-6, 3.2e-3 + 0.2e-6], abs=1e-9)
+    assert measure.opening_times(t, closed, 2e-3) == pytest.approx([3.2e-3 + 0.2e-6], abs=1e-9)
+    assert measure.opening_times(t, np.zeros_like(t), 0.0).size == 0
+    with pytest.raises(ValueError):
+        measure.opening_times(t, closed[1:], 0.0)
+
+
+def test_held_at_requests_counts_only_a_closed_switch():
+    t = gate_grid()
+    request = pulses(t, [(1.0e-3, 1.5e-3), (3.0e-3, 3.5e-3)], rise=0.1e-6, high=1.5)
+    # closed through the first request, open well before the second
+    closed = pulses(t, [(0.5e-3, 1.0e-3 + 0.3e-6), (2.5e-3, 2.8e-3)], rise=0.1e-6, high=1.0)
+    assert measure.held_at_requests(t, request, closed, 0.75, 0.1e-3) == 1
+    assert measure.held_at_requests(t, request, closed, 0.75, 2e-3) == 0
+    assert measure.held_at_requests(t, np.zeros_like(t), closed, 0.75, 0.0) == 0
+    with pytest.raises(ValueError):
+        measure.held_at_requests(t, request, closed, None, 0.0)
 
 
 # ============================================================================
