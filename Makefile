@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all tables typical coldstart quiescent bias crossings plots layout layout-plot test signoff clean
+.PHONY: all tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot test signoff clean
 
 all: test signoff
 
@@ -31,10 +31,22 @@ bias:
 	signoff sim $(CONFIG) bias_loop --corner tt
 
 # ============================================================================
-# Range crossings (outside CI, writes doc/corners.rst)
+# Runs outside CI
 # ============================================================================
+# the integration setting against its reference, one corner after another
+# because each run empties the bench's folder
+reference:
+	for corner in tt slow fast; do signoff sim benches/studies.toml reference --corner $$corner || exit 1; done
+
+# range crossings, written to doc/corners.rst
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# corners, mismatch and trim, the drawn core, the crossings and the reference
+corners: layout
+	signoff run $(CONFIG)
+	signoff run signoff/forward_core.toml
+	$(MAKE) crossings reference
 
 # ============================================================================
 # Datasheet plots (generated from a typical run)
@@ -57,8 +69,9 @@ layout-plot: layout
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/forward_core.toml
 
 clean:
 	rm -rf build .pytest_cache

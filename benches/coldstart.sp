@@ -4,7 +4,7 @@ coldstart: passive cold start, then takeover, into 120 kOhm
 * ----------------------------------------------------------------------------
 .include piezo.spice
 .include ../cells/rectifier.spice
-.option method=gear trtol=2
+.option method=gear trtol=1.75
 .param enable = 0
 
 * ============================================================================

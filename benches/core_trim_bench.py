@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import measure, tester  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
+from benches.trim_bench import OPTIONS  # noqa: E402
 
 # ============================================================================
 # Conditions
@@ -19,7 +20,6 @@ from benches.ngspice_session import Session, SimulationError  # noqa: E402
 RAIL            = 1.5
 TEMP            = 27.0
 METER_WINDOW    = 2e-6
-OPTIONS         = ".option method=gear trtol=2"
 PROBES          = ["v(in)", "v(vrect)", "v(gate)", "i(vsense_r)"]
 
 

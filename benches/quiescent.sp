@@ -3,7 +3,7 @@ quiescent: idle current of the control circuits with the terminals held
 * quiescent.sp    Idle current from vdd and from the terminals
 * ----------------------------------------------------------------------------
 .include ../cells/rectifier.spice
-.option method=gear trtol=2
+.option method=gear trtol=1.75
 
 * ============================================================================
 * Supplies and held terminals

@@ -34,7 +34,7 @@ RAIL_RANGE     = (1.0, 1.9)
 RELEASE_PEAK   = 15e-6
 RELEASE_LATE   = ("clamp", "b")
 TESTER_WINDOW  = 2e-6
-OPTIONS        = ".option method=gear trtol=2"
+OPTIONS        = ".option method=gear trtol=1.75"
 
 CORES = (("forward", "a"), ("forward", "b"), ("clamp", "a"), ("clamp", "b"))
 GATES = {core: f"v(xdut.gate_{core[0]}_{core[1]})" for core in CORES}

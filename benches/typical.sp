@@ -4,7 +4,7 @@ typical: cold start from 0 V into the rated load
 * ----------------------------------------------------------------------------
 .include piezo.spice
 .include ../cells/rectifier.spice
-.option method=gear trtol=2
+.option method=gear trtol=1.75
 
 * ============================================================================
 * Source, rectifier and board

@@ -17,18 +17,21 @@ xdiode   ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4  l=4 nf=8
 * ============================================================================
 * Common-gate comparator
 * ============================================================================
-* 16 um2 each for a pre-trim sigma near 2 mV; W/L 4 keeps 60 nA in weak
-* inversion, so one trim unit moves the threshold by about 2 mV
+* 16 um2 each for a pre-trim sigma near 2 mV; W/L 4 keeps 100 nA in weak
+* inversion
 xref     gate_ref gate_ref pgnd vss sky130_fd_pr__nfet_01v8 w=8  l=2 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinput   out      gate_ref in   vss sky130_fd_pr__nfet_01v8 w=8  l=2 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* branch sources, 24 units each (60 nA)
-xsrcref  gate_ref ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=24
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsrcin   out      ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=24
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* branch sources, 40 units each (100 nA), as in the forward core. The input
+* branch pushes its current into the terminal that the forward input branch
+* of the other terminal draws from, so equal branches keep the floating
+* terminals' common mode from drifting during the swing.
+xsrcref  gate_ref ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=40
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsrcin   out      ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=40
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ============================================================================
 * Trim DAC

@@ -214,20 +214,100 @@ closes, through 11 bias units, so a dip inside that time opens the switch
 without spending it, and the switch closes again when the comparator
 recovers. The tester ramp now rises at 20 mV/us, as the rated source does.
 
+1.18 Forward trim step of 2.9 mV
+--------------------------------
+
+The first offset runs over 20 seeds left forward b 3.26 mV early after trim
+(seed 3), and the core fixture left the drawn forward core 4.13 mV early
+(seed 7), against the 3 mV limit. A static sweep of the comparator showed a
+step of 2.9 mV a code for the forward comparator and 2.1 mV for the clamp:
+the PMOS pair's larger slope factor makes each unit of current worth more
+threshold. A sign-only search ends up to one step early, and the
+mismatch of the units makes single steps wider than the mean. The forward
+sinks were raised from 24 to 40 units (100 nA a branch), which gives
+1.9 mV a code and a half range of 14 mV, close to the clamp. The 20-seed run
+then ended every forward comparator within 1.5 mV. The array grew from 71
+to 103 units and the quiescent current from 0.68 uA to 0.78 uA at 1.8 V.
+
+1.19 Threshold read inside the gate edge
+----------------------------------------
+
+The first readings took the terminal-to-rail voltage where the gate had
+moved 10 % into its opening edge. In the core fixture the terminal has no
+piezo capacitance, so it leaves the switch's drop within that edge, and
+the readings came out up to three times the static thresholds. A reading is
+now the drop at the last point before the gate begins to move, and a unit
+test holds a waveform in which the terminal jumps inside the edge.
+
+1.20 Common-mode drift of the floating terminals
+------------------------------------------------
+
+With the forward sinks at 40 units and the clamp sources still at 24, the
+reference run at tt closed each pair 3.4 to 4.3 us later than the kept
+setting, and the efficiencies differed by 0.23 points. During the swing
+both terminals float, and their common mode is held only by small
+capacitances. The forward input branch draws its current from the
+terminal nearing the rail, and the clamp input branch of the other
+terminal pushes its current into that terminal, so the 40 nA difference
+pulled the pair down. The low terminal reached its passive diode at
+-0.25 V while the high one was still 0.25 V short of the rail, and the
+pair closed only once the piezo capacitance had swung that far, a step
+that the integrator resolved at different times. The clamp sources are
+now 40 units too, and the reference run at tt agrees within 0.011 us and
+0.007 points. The quiescent current rose by 0.16 uA.
+
 2. Simulation cost
 ==================
 
-The architecture estimated 0.5 to 1 s of CPU for each ms of the whole
-rectifier. Measured with the settings of 1.2, an 8 ms run takes 100 to 110 s
-(13 s per ms) at tt and ss and about 90 s at ff, on one thread. About 80 %
-of the time steps are under 100 ns, spent on the logic edges. The trim
-procedure therefore uses steps of 1.3 cycles, reading both half cycles in
-the first cycle after a restart, rather than two cycles.
+The first cut took about 3,200 time points a steady-state cycle at tt with
+``chgtol=1e-16`` and ``trtol=1``. The rebuilt driver (sections 1.12 to
+1.15) did not by itself lower the count at a fixed setting, because most
+points came from the slow approach of each comparator to its decision. It
+removed the loops that made the switching depend on the tolerance, and so
+allowed a looser setting. The decks keep ngspice's ``reltol`` and
+``chgtol`` with gear integration and ``trtol=1.75``.
 
-3. Runs after the fixes
-=======================
+The table below gives the ``reference`` bench (``make reference``), which
+runs 1.3 cycles from a preset rail at mid codes twice in one session, once
+with the kept setting and once with ``reltol`` and ``chgtol`` ten times
+tighter and ``trtol`` 1. The figures come from the schematic with both
+forward cores extracted. The points are counted in the last whole cycle of
+that short run.
 
-After the fixes of 1.8 and 1.9 these runs of the schematic passed, each
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest gate edge shift
+     - Efficiency difference
+     - Reverse charge difference
+     - Points a cycle, kept / reference
+   * - tt
+     - 0.016 us
+     - 0.006 points
+     - 0.000 points
+     - 989 / 3,483
+   * - slow
+     - 0.015 us
+     - 0.007 points
+     - 0.000 points
+     - 967 / 3,329
+   * - fast
+     - 0.010 us
+     - 0.015 points
+     - 0.000 points
+     - 1,031 / 3,879
+
+``trtol=2`` gave 813 points a cycle in ``rated`` at tt, but the first
+opening at fast moved by 1.69 us, because one 6 us step covered the
+comparator's final approach. ``trtol=1.5`` agreed within 0.05 us at every
+corner but took 1,010 points in ``rated`` at tt. With ``trtol=1.75``
+``rated`` takes 997 points in its settled cycle at tt.
+
+3. Runs of the first cut
+========================
+
+After the fixes of 1.8 and 1.9 these runs of the first cut's schematic passed, each
 started with ``signoff sim signoff/rectifier.toml BENCH --corner C``:
 
 .. list-table::
