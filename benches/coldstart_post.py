@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
-from benches.typical_post import PERIOD, takeover  # noqa: E402
+from benches.typical_post import PERIOD, aligned_end, takeover  # noqa: E402
 
 TAKEOVER_RAIL = 1.2
 
@@ -26,7 +26,7 @@ def main():
     active = measure.read_wrdata(folder / "coldstart_active.dat")
     time, rail = active["time"], active["v(vrect)"]
     above = np.nonzero(rail > TAKEOVER_RAIL)[0]
-    count = int((time[-1] - PERIOD / 4 - time[above[0]]) // PERIOD) if above.size else 0
+    count = int((aligned_end(time[-1]) - time[above[0]]) // PERIOD) if above.size else 0
     print(f"takeover_cycles = {count}")
     if count < 2:
         print("coldstart: fewer than two whole cycles between 1.2 V and the stop")

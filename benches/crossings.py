@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # crossings.py    Range-crossing runs and their datasheet page
 # ----------------------------------------------------------------------------
+import argparse
 import dataclasses
 import os
 import re
@@ -177,6 +178,7 @@ def simulate(bench, corner, rail):
     run.seconds = time.monotonic() - start
     target = keep(run)
     (target / "output.txt").write_text(output + errors)
+    (target / "seconds.txt").write_text(f"{run.seconds:.1f}\n")
     if run.failure:
         return run
 
@@ -185,6 +187,25 @@ def simulate(bench, corner, rail):
     except OutputError as error:
         last = errors.strip().splitlines()[-1:] or ["no error text"]
         run.failure = f"unreadable output (exit {process.returncode}): {error}; {last[0]}"
+        return run
+    run.figures, run.rows, run.failure = reading.figures, reading.rows, reading.fault
+    return run
+
+
+def kept(bench, corner, rail):
+    """A run of an earlier study, read back from its kept output."""
+    run = Run(bench, corner["name"], command(bench, corner, rail))
+    folder = ROOT / KEPT / bench / corner["name"]
+    try:
+        output = (folder / "output.txt").read_text()
+        run.seconds = float((folder / "seconds.txt").read_text())
+    except (OSError, ValueError) as error:
+        run.failure = f"no kept run to read: {error}"
+        return run
+    try:
+        reading = read_output(bench, run.corner, output)
+    except OutputError as error:
+        run.failure = f"unreadable kept output: {error}"
         return run
     run.figures, run.rows, run.failure = reading.figures, reading.rows, reading.fault
     return run
@@ -250,8 +271,9 @@ def count(number, word):
     return f"{number} {word}" + "s" * (number != 1)
 
 
-def document(corners, results, minutes):
+def document(corners, results):
     runs = [run for _, _, runs in results for run in runs]
+    minutes = sum(run.seconds for run in runs) / 60
     failed = [run for run in runs if run.failure]
     missed = [(run, name) for run in runs for name, status, _ in run.rows if status == "missed"]
     rows = sum(len(run.rows) for run in runs)
@@ -269,9 +291,10 @@ def document(corners, results, minutes):
         *paragraph("The sign-off corners move process, supply, temperature and the resistor and capacitor "
                    "corner together. The ranges of the specification also allow them to be combined "
                    "otherwise, as in the crossings below. This study runs the shortest bench of each block "
-                   "at every crossing with signoff sim on the schematic, and it is run outside CI. The "
+                   "at every crossing with signoff sim, and it is run outside CI. The "
                    "sign-off corners (tt, slow and fast) are judged in CI and are not repeated here."),
-        *paragraph("Every figure below comes from the schematic, from the run whose command line stands in "
+        *paragraph("Every figure below comes from the forward cores extracted from their drawn layout and every "
+                   "other block as schematic, from the run whose command line stands in "
                    "its table row, and each row is held to its sign-off limit. The deck, log and printed "
                    f"output of each run are kept in ``{KEPT}/BENCH/CORNER/``."),
         *paragraph("The crossings are defined in ``benches/studies.toml`` as follows."),
@@ -296,7 +319,7 @@ def document(corners, results, minutes):
 
     # results
     lines += ["", *title("3. Results", "=")]
-    lines += paragraph(f"The study made {count(len(runs), 'run')} in {minutes:.0f} minutes of wall time. Of "
+    lines += paragraph(f"The study made {count(len(runs), 'run')}, {minutes:.0f} minutes of run time in all. Of "
                        f"these, {len(runs) - len(failed)} printed figures and {len(failed) or 'none'} failed. "
                        f"Of the {count(rows, 'row')} judged, {len(missed) or 'none'} "
                        f"{'was' if len(missed) == 1 else 'were'} missed. A missed row is a result of the "
@@ -312,20 +335,29 @@ def document(corners, results, minutes):
 # Study
 # ============================================================================
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=[bench for bench, *_ in BENCHES],
+                        help="rerun this bench alone and read the others from their kept runs")
+    arguments = parser.parse_args()
     corners = crossing_corners()
     start = time.monotonic()
 
     def log(text):
         print(text, flush=True)
 
+    def study(bench, rail):
+        if arguments.bench in (None, bench):
+            return series(bench, rail, corners, log)
+        return [kept(bench, corner, rail) for corner in corners]
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        futures = [(bench, block, pool.submit(series, bench, rail, corners, log)) for bench, block, _, rail in BENCHES]
+        futures = [(bench, block, pool.submit(study, bench, rail)) for bench, block, _, rail in BENCHES]
         results = [(bench, block, future.result()) for bench, block, future in futures]
 
     minutes = (time.monotonic() - start) / 60
-    (ROOT / DOCUMENT).write_text(document(corners, results, minutes))
+    (ROOT / DOCUMENT).write_text(document(corners, results))
     failed = [run for _, _, runs in results for run in runs if run.failure]
-    log(f"{DOCUMENT} written; {sum(len(runs) for *_, runs in results)} runs in {minutes:.1f} min, {len(failed)} failed")
+    log(f"{DOCUMENT} written; {sum(len(runs) for *_, runs in results)} runs, {minutes:.1f} min, {len(failed)} failed")
     return 1 if failed else 0
 
 

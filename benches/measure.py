@@ -380,6 +380,15 @@ def opening_times(t, closed, after, level=OPEN_LEVEL):
     return time[falling] + fraction * (time[falling + 1] - time[falling])
 
 
+def nearest_lags(times, references):
+    """For each time, its signed distance from the nearest reference time."""
+    moments = np.atleast_1d(np.asarray(times, dtype=float))
+    marks = _array("references", references)
+    if moments.size and not np.all(np.isfinite(moments)):
+        raise ValueError("times holds non-finite values")
+    return np.array([moment - marks[np.argmin(np.abs(marks - moment))] for moment in moments])
+
+
 def held_at_requests(t, request, closed, level, after):
     """How many rises of a request through level, after the time given,
     find the switch still closed."""

@@ -249,7 +249,7 @@ def measurement(bench, codes, temp, rail, settled=False):
 
 def release(data, windows):
     """The late switch inside the windows: how many of its twin's requests
-    found it still closed, and the longest lag of its opening behind its
+    found it still closed, and the longest time between its opening and its
     partner's."""
     time = data["time"]
     late = RELEASE_LATE
@@ -260,16 +260,15 @@ def release(data, windows):
     level = 0.5 * float(np.mean(rail))
     start = windows[0][0]
     held = measure.held_at_requests(time, data[f"v(xdut.req_{twin[0]}_{twin[1]})"], closed[late], level, start)
+    # the two may open in either order, a few ns apart
     partner_openings = measure.opening_times(time, closed[partner], start - PERIOD / 2)
-    lags = []
-    for moment in measure.opening_times(time, closed[late], start):
-        before = partner_openings[partner_openings <= moment]
-        if before.size == 0:
-            raise ValueError(f"{late[0]} {late[1]} opened at {moment:g} s before any opening of its partner")
-        lags.append(moment - before[-1])
-    if not lags:
+    late_openings = measure.opening_times(time, closed[late], start)
+    if late_openings.size == 0:
         raise ValueError(f"{late[0]} {late[1]} does not open in the measured cycles")
-    return held, max(lags)
+    if partner_openings.size == 0:
+        raise ValueError(f"{partner[0]} {partner[1]} does not open in the measured cycles")
+    lags = np.abs(measure.nearest_lags(late_openings, partner_openings))
+    return held, float(lags.max())
 
 
 def main():

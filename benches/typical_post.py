@@ -21,12 +21,21 @@ def gate(data, name):
     return data[f"v(xdut.gate_{name})"]
 
 
+def aligned_end(t_end, period=PERIOD):
+    """Last time before t_end at three quarters of a source period, the peak
+    of the second half cycle, where every switch is mid-way through its
+    state. A run that stops on a rail level ends at any phase."""
+    if t_end < 0.75 * period:
+        raise ValueError(f"a run of {t_end:g} s holds no three-quarter point of a {period:g} s period")
+    return period * (np.floor(t_end / period - 0.75 + 1e-9) + 0.75)
+
+
 def takeover(data, cycles=CYCLES):
-    """Gate edges of every switch in the last whole cycles, counted in cycles
-    that start a quarter period early so that no edge sits on a boundary,
-    and the peak terminal current there."""
+    """Gate edges of every switch in the last whole cycles, counted between
+    points at the same source phase, where no switch changes state, and the
+    peak terminal current there."""
     time, rail = data["time"], data["v(vrect)"]
-    windows = measure.whole_cycles(time[-1] - PERIOD / 4, PERIOD, cycles)
+    windows = measure.whole_cycles(aligned_end(time[-1]), PERIOD, cycles)
     start, stop = windows[0][0], windows[-1][1]
     inside = (time >= start) & (time <= stop)
     level = 0.5 * float(np.mean(rail[inside]))

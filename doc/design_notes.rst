@@ -256,6 +256,23 @@ that the integrator resolved at different times. The clamp sources are
 now 40 units too, and the reference run at tt agrees within 0.011 us and
 0.007 points. The quiescent current rose by 0.16 uA.
 
+1.21 Takeover counted across a drifting closing
+-----------------------------------------------
+
+The range-crossing run of ``coldstart`` at ``ff_cold_high`` (ff, 1.8 V,
+0 C) printed ``takeover = 0`` with one cycle of a single edge on forward b
+and clamp a. The gates of that run, read back from its waveform, closed and
+opened once in every cycle. The edge count windows ended a quarter period
+before the stop, and ``coldstart`` stops when the rail passes 1.75 V, at any
+phase of the source. There the window boundary fell 4 us after a closing,
+and as the rising rail delayed each closing by about 3 us a cycle, one
+closing moved across the boundary. The windows now end at three quarters
+of a source period, mid-way through the second half cycle, where no switch
+changes state, and the same waveform gives 2 edges in each of its 11
+cycles. The ``typical`` bench ends on whole periods, so its windows are
+unchanged. The crossings of ``coldstart`` were run again after the fix and
+are recorded in the range-crossing study.
+
 2. Simulation cost
 ==================
 

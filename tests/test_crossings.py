@@ -89,3 +89,36 @@ def test_traceback():
 def test_counted_figures_are_dropped():
     text = MET.replace("sleep_v=0.89168", "sleep_v=0.89168 and 4 more")
     assert read_output("bias_startup", "ss_hot_low", text).figures["sleep_v"] == pytest.approx(0.89168)
+
+
+# ============================================================================
+# Runs read back from an earlier study
+# ============================================================================
+CORNER = {"name": "ss_hot_low", "process": "ss", "vdd": 1.2, "temp": 70, "res": "high", "cap": "high"}
+
+
+def test_kept_run_is_read_back(tmp_path, monkeypatch):
+    from benches import crossings
+    folder = tmp_path / crossings.KEPT / "bias_startup" / "ss_hot_low"
+    folder.mkdir(parents=True)
+    (folder / "output.txt").write_text(MET)
+    (folder / "seconds.txt").write_text("12.5\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    run = crossings.kept("bias_startup", CORNER, None)
+    assert run.failure == ""
+    assert run.seconds == pytest.approx(12.5)
+    assert run.figures["started"] == 1.0
+
+
+@pytest.mark.parametrize("missing", ["output.txt", "seconds.txt"])
+def test_kept_run_without_its_files_fails(tmp_path, monkeypatch, missing):
+    from benches import crossings
+    folder = tmp_path / crossings.KEPT / "bias_startup" / "ss_hot_low"
+    folder.mkdir(parents=True)
+    (folder / "output.txt").write_text(MET)
+    (folder / "seconds.txt").write_text("12.5\n")
+    (folder / missing).unlink()
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    run = crossings.kept("bias_startup", CORNER, None)
+    assert run.failure.startswith("no kept run")
+    assert not run.figures

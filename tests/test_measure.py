@@ -380,6 +380,18 @@ def test_opening_times_of_two_pulses():
         measure.opening_times(t, closed[1:], 0.0)
 
 
+@pytest.mark.parametrize("shift", [5e-9, -5e-9])
+def test_nearest_lags_in_either_order(shift):
+    partner = np.array([1e-3, 3e-3, 5e-3])
+    lags = measure.nearest_lags(partner[1:] + shift, partner)
+    assert lags == pytest.approx([shift, shift], abs=1e-15)
+    assert measure.nearest_lags([3.0003e-3], partner) == pytest.approx([0.3e-6], abs=1e-15)
+    with pytest.raises(ValueError):
+        measure.nearest_lags([1e-3], [])
+    with pytest.raises(ValueError):
+        measure.nearest_lags([float("nan")], partner)
+
+
 def test_held_at_requests_counts_only_a_closed_switch():
     t = gate_grid()
     request = pulses(t, [(1.0e-3, 1.5e-3), (3.0e-3, 3.5e-3)], rise=0.1e-6, high=1.5)
