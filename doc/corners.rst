@@ -13,11 +13,12 @@ Range crossings
 The sign-off corners move process, supply, temperature and the resistor and
 capacitor corner together. The ranges of the specification also allow them
 to be combined otherwise, as in the crossings below. This study runs the
-shortest bench of each block at every crossing with signoff sim on the
-schematic, and it is run outside CI. The sign-off corners (tt, slow and
-fast) are judged in CI and are not repeated here.
+shortest bench of each block at every crossing with signoff sim, and it is
+run outside CI. The sign-off corners (tt, slow and fast) are judged in CI
+and are not repeated here.
 
-Every figure below comes from the schematic, from the run whose command line
+Every figure below comes from the forward cores extracted from their drawn
+layout and every other block as schematic, from the run whose command line
 stands in its table row, and each row is held to its sign-off limit. The
 deck, log and printed output of each run are kept in
 ``build/crossings/BENCH/CORNER/``.
@@ -91,9 +92,9 @@ The following benches are run at each crossing.
 3. Results
 ==========
 
-The study made 30 runs in 15 minutes of wall time. Of these, 30 printed
-figures and none failed. Of the 55 rows judged, none were missed. A missed
-row is a result of the study, and a failed run is never counted as a pass.
+The study made 30 runs in 28 minutes of wall time. Of these, 30 printed
+figures and none failed. Of the 55 rows judged, 1 was missed. A missed row
+is a result of the study, and a failed run is never counted as a pass.
 
 3.1 efficiency
 --------------
@@ -114,15 +115,15 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 8
-       | efficiency_pct = 92.158
+       | efficiency_pct = 91.593
        | reverse_pct = 0.0041
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.2013
-       | drift_mv = 0.0068
-       | points_per_cycle = 910
-       | overshoot_v = 0.0522
-     - | ``efficiency_rails``: met, 92.1584 % (at least 55) at ss_hot_low vdd=1.2
+       | vrect_v = 1.2012
+       | drift_mv = 0.0066
+       | points_per_cycle = 964
+       | overshoot_v = 0.0524
+     - | ``efficiency_rails``: met, 91.5931 % (at least 55) at ss_hot_low vdd=1.2
        | ``reverse_charge``: met, 0.0041 % (at most 2) at ss_hot_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ss_hot_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ss_hot_low vdd=1.2
@@ -132,16 +133,16 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 8
-       | efficiency_pct = 94.028
-       | reverse_pct = 0.0321
+       | efficiency_pct = 92.68
+       | reverse_pct = 0.0179
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.801
-       | drift_mv = -0.0834
-       | points_per_cycle = 1038
+       | vrect_v = 1.8009
+       | drift_mv = 0.0021
+       | points_per_cycle = 1093
        | overshoot_v = 0.0242
-     - | ``efficiency_rails``: met, 94.0277 % (at least 55) at ff_cold_high vdd=1.8
-       | ``reverse_charge``: met, 0.0321 % (at most 2) at ff_cold_high vdd=1.8
+     - | ``efficiency_rails``: met, 92.6803 % (at least 55) at ff_cold_high vdd=1.8
+       | ``reverse_charge``: met, 0.0179 % (at most 2) at ff_cold_high vdd=1.8
        | ``switch_edges_max``: met, 2 (at most 2) at ff_cold_high vdd=1.8
        | ``switch_edges_min``: met, 2 (at least 2) at ff_cold_high vdd=1.8
    * - ``ff_hot_low``
@@ -150,16 +151,16 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 8
-       | efficiency_pct = 91.622
-       | reverse_pct = 0.0941
+       | efficiency_pct = 90.726
+       | reverse_pct = 0.1373
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.2012
-       | drift_mv = 0.0203
-       | points_per_cycle = 972
-       | overshoot_v = 0.0769
-     - | ``efficiency_rails``: met, 91.6222 % (at least 55) at ff_hot_low vdd=1.2
-       | ``reverse_charge``: met, 0.0941 % (at most 2) at ff_hot_low vdd=1.2
+       | vrect_v = 1.2011
+       | drift_mv = -0.0063
+       | points_per_cycle = 1052
+       | overshoot_v = 0.0752
+     - | ``efficiency_rails``: met, 90.7256 % (at least 55) at ff_hot_low vdd=1.2
+       | ``reverse_charge``: met, 0.1373 % (at most 2) at ff_hot_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ff_hot_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ff_hot_low vdd=1.2
    * - ``ss_rc_low``
@@ -168,15 +169,15 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 8
-       | efficiency_pct = 91.062
+       | efficiency_pct = 90.19
        | reverse_pct = 0
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.2013
-       | drift_mv = -0.0162
-       | points_per_cycle = 897
-       | overshoot_v = 0.0594
-     - | ``efficiency_rails``: met, 91.0624 % (at least 55) at ss_rc_low vdd=1.2
+       | vrect_v = 1.2012
+       | drift_mv = -0.0096
+       | points_per_cycle = 978
+       | overshoot_v = 0.0596
+     - | ``efficiency_rails``: met, 90.1902 % (at least 55) at ss_rc_low vdd=1.2
        | ``reverse_charge``: met, 0 % (at most 2) at ss_rc_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ss_rc_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ss_rc_low vdd=1.2
@@ -186,16 +187,16 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 8
-       | efficiency_pct = 93.593
-       | reverse_pct = 0.2431
+       | efficiency_pct = 92.641
+       | reverse_pct = 0.3267
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.801
-       | drift_mv = 0.0247
-       | points_per_cycle = 1003
-       | overshoot_v = 0.0944
-     - | ``efficiency_rails``: met, 93.5933 % (at least 55) at ff_rc_high vdd=1.8
-       | ``reverse_charge``: met, 0.2431 % (at most 2) at ff_rc_high vdd=1.8
+       | vrect_v = 1.8009
+       | drift_mv = -0.0188
+       | points_per_cycle = 1075
+       | overshoot_v = 0.0918
+     - | ``efficiency_rails``: met, 92.6411 % (at least 55) at ff_rc_high vdd=1.8
+       | ``reverse_charge``: met, 0.3267 % (at most 2) at ff_rc_high vdd=1.8
        | ``switch_edges_max``: met, 2 (at most 2) at ff_rc_high vdd=1.8
        | ``switch_edges_min``: met, 2 (at least 2) at ff_rc_high vdd=1.8
 
@@ -218,90 +219,90 @@ The ``twin_release`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 87.054
-       | reverse_pct = 0.0568
+       | efficiency_pct = 83.976
+       | reverse_pct = 0.0553
        | edges_max = 2
        | edges_min = 2
        | vrect_v = 1.2002
-       | drift_mv = -0.0027
-       | points_per_cycle = 938
-       | overshoot_v = 0.0846
+       | drift_mv = 0.0259
+       | points_per_cycle = 846
+       | overshoot_v = 0.0884
        | held_cycles = 0
-       | partner_lag_us = 0.0582
+       | partner_lag_us = 0.0549
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ss_hot_low
-       | ``late_clamp_follows_partner``: met, 0.0582 us (at most 1) at ss_hot_low
+       | ``late_clamp_follows_partner``: met, 0.0549 us (at most 1) at ss_hot_low
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml twin_release --corner ff_cold_high``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 49.278
-       | reverse_pct = 0.9644
+       | efficiency_pct = 36.289
+       | reverse_pct = 0.344
        | edges_max = 2
        | edges_min = 2
        | vrect_v = 1.8
-       | drift_mv = 0.0028
-       | points_per_cycle = 1029
-       | overshoot_v = 0.1159
+       | drift_mv = -0.0006
+       | points_per_cycle = 1104
+       | overshoot_v = 0.1211
        | held_cycles = 0
-       | partner_lag_us = 0.0077
+       | partner_lag_us = 0.008
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_cold_high
-       | ``late_clamp_follows_partner``: met, 0.0077 us (at most 1) at ff_cold_high
+       | ``late_clamp_follows_partner``: met, 0.008 us (at most 1) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml twin_release --corner ff_hot_low``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 76.876
-       | reverse_pct = 1.2171
+       | efficiency_pct = 71.41
+       | reverse_pct = 1.7915
        | edges_max = 2
        | edges_min = 2
        | vrect_v = 1.2002
-       | drift_mv = -0.0119
-       | points_per_cycle = 922
-       | overshoot_v = 0.0701
+       | drift_mv = -0.0352
+       | points_per_cycle = 806
+       | overshoot_v = 0.0687
        | held_cycles = 0
-       | partner_lag_us = 0.0345
+       | partner_lag_us = 0.0334
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_hot_low
-       | ``late_clamp_follows_partner``: met, 0.0345 us (at most 1) at ff_hot_low
+       | ``late_clamp_follows_partner``: met, 0.0334 us (at most 1) at ff_hot_low
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml twin_release --corner ss_rc_low``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 80.017
+       | efficiency_pct = 75.119
        | reverse_pct = 0.0003
        | edges_max = 2
        | edges_min = 2
        | vrect_v = 1.2002
-       | drift_mv = 0.0205
-       | points_per_cycle = 876
-       | overshoot_v = 0.1528
+       | drift_mv = 0.0025
+       | points_per_cycle = 907
+       | overshoot_v = 0.1485
        | held_cycles = 0
-       | partner_lag_us = 0.0839
+       | partner_lag_us = 0.08
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ss_rc_low
-       | ``late_clamp_follows_partner``: met, 0.0839 us (at most 1) at ss_rc_low
+       | ``late_clamp_follows_partner``: met, 0.08 us (at most 1) at ss_rc_low
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml twin_release --corner ff_rc_high``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 46.998
-       | reverse_pct = 10.023
+       | efficiency_pct = 35.727
+       | reverse_pct = 11.384
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.8
-       | drift_mv = 0.0008
-       | points_per_cycle = 889
-       | overshoot_v = 0.0834
+       | vrect_v = 1.7999
+       | drift_mv = 0.0041
+       | points_per_cycle = 1021
+       | overshoot_v = 0.0817
        | held_cycles = 0
-       | partner_lag_us = 0.0079
+       | partner_lag_us = 0.0082
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_rc_high
-       | ``late_clamp_follows_partner``: met, 0.0079 us (at most 1) at ff_rc_high
+       | ``late_clamp_follows_partner``: met, 0.0082 us (at most 1) at ff_rc_high
 
 3.3 coldstart
 -------------
@@ -319,68 +320,68 @@ results.
      - Rows judged
    * - ``ss_hot_low``
      - ``signoff sim benches/studies.toml coldstart --corner ss_hot_low``
-     - | passive_v = 1.3001
-       | terminal_ina_v = 1.7387
-       | terminal_inb_v = 1.7208
-       | active_v = 1.7501
-       | terminal_max_v = 1.7387
+     - | passive_v = 1.3003
+       | terminal_ina_v = 1.7392
+       | terminal_inb_v = 1.7203
+       | active_v = 1.7502
+       | terminal_max_v = 1.7392
        | takeover_cycles = 10
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300092 V (at least 1.2) at ss_hot_low
+     - | ``coldstart_passive``: met, 1.300324 V (at least 1.2) at ss_hot_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ss_hot_low
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml coldstart --corner ff_cold_high``
-     - | passive_v = 1.3001
-       | terminal_ina_v = 1.6651
-       | terminal_inb_v = 1.6908
-       | active_v = 1.75
-       | terminal_max_v = 1.6908
+     - | passive_v = 1.3
+       | terminal_ina_v = 1.66
+       | terminal_inb_v = 1.6852
+       | active_v = 1.7501
+       | terminal_max_v = 1.6852
        | takeover_cycles = 11
-       | takeover_edges_min = 2
+       | takeover_edges_min = 1
        | takeover_edges_max = 2
-       | takeover = 1
-     - | ``coldstart_passive``: met, 1.300127 V (at least 1.2) at ff_cold_high
-       | ``coldstart_takeover``: met, 1 (at least 1) at ff_cold_high
+       | takeover = 0
+     - | ``coldstart_passive``: met, 1.30003 V (at least 1.2) at ff_cold_high
+       | ``coldstart_takeover``: missed, 0 (at least 1) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml coldstart --corner ff_hot_low``
-     - | passive_v = 1.3002
-       | terminal_ina_v = 1.5888
-       | terminal_inb_v = 1.6098
+     - | passive_v = 1.3
+       | terminal_ina_v = 1.5864
+       | terminal_inb_v = 1.6093
        | active_v = 1.7501
-       | terminal_max_v = 1.6098
+       | terminal_max_v = 1.6093
        | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300229 V (at least 1.2) at ff_hot_low
+     - | ``coldstart_passive``: met, 1.300013 V (at least 1.2) at ff_hot_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ff_hot_low
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml coldstart --corner ss_rc_low``
      - | passive_v = 1.3002
        | terminal_ina_v = 1.8021
        | terminal_inb_v = 1.8246
-       | active_v = 1.7502
+       | active_v = 1.7501
        | terminal_max_v = 1.8246
-       | takeover_cycles = 10
+       | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300165 V (at least 1.2) at ss_rc_low
+     - | ``coldstart_passive``: met, 1.30019 V (at least 1.2) at ss_rc_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ss_rc_low
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml coldstart --corner ff_rc_high``
-     - | passive_v = 1.3
-       | terminal_ina_v = 1.5888
-       | terminal_inb_v = 1.6096
-       | active_v = 1.75
-       | terminal_max_v = 1.6096
-       | takeover_cycles = 10
+     - | passive_v = 1.3002
+       | terminal_ina_v = 1.5863
+       | terminal_inb_v = 1.6094
+       | active_v = 1.7502
+       | terminal_max_v = 1.6094
+       | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300025 V (at least 1.2) at ff_rc_high
+     - | ``coldstart_passive``: met, 1.30017 V (at least 1.2) at ff_rc_high
        | ``coldstart_takeover``: met, 1 (at least 1) at ff_rc_high
 
 3.4 quiescent
@@ -399,54 +400,54 @@ results.
      - Rows judged
    * - ``ss_hot_low``
      - ``signoff sim benches/studies.toml quiescent --corner ss_hot_low --at vdd=1.8``
-     - | vdd_a_na = 488.5
-       | term_a_na = 11.849
-       | vdd_b_na = 488.5
-       | term_b_na = 11.849
-       | iq_state_a_ua = 0.50035
-       | iq_state_b_ua = 0.50035
-       | iq_ua = 0.50035
-     - ``quiescent``: met, 0.500351 uA (at most 1.5) at ss_hot_low vdd=1.8
+     - | supply_a_na = 637.26
+       | term_a_na = 14.853
+       | supply_b_na = 637.26
+       | term_b_na = 14.853
+       | iq_state_a_ua = 0.65211
+       | iq_state_b_ua = 0.65211
+       | iq_ua = 0.65211
+     - ``quiescent``: met, 0.652111 uA (at most 1.5) at ss_hot_low vdd=1.8
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml quiescent --corner ff_cold_high --at vdd=1.8``
-     - | vdd_a_na = 849.47
-       | term_a_na = 16.813
-       | vdd_b_na = 849.47
-       | term_b_na = 16.813
-       | iq_state_a_ua = 0.86628
-       | iq_state_b_ua = 0.86628
-       | iq_ua = 0.86628
-     - ``quiescent``: met, 0.866281 uA (at most 1.5) at ff_cold_high vdd=1.8
+     - | supply_a_na = 1098.8
+       | term_a_na = 19.985
+       | supply_b_na = 1098.8
+       | term_b_na = 19.985
+       | iq_state_a_ua = 1.1188
+       | iq_state_b_ua = 1.1188
+       | iq_ua = 1.1188
+     - ``quiescent``: met, 1.11881 uA (at most 1.5) at ff_cold_high vdd=1.8
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml quiescent --corner ff_hot_low --at vdd=1.8``
-     - | vdd_a_na = 680.52
-       | term_a_na = -314.35
-       | vdd_b_na = 680.52
-       | term_b_na = -314.35
-       | iq_state_a_ua = 0.36617
-       | iq_state_b_ua = 0.36617
-       | iq_ua = 0.36617
-     - ``quiescent``: met, 0.366172 uA (at most 1.5) at ff_hot_low vdd=1.8
+     - | supply_a_na = 1276.1
+       | term_a_na = -306.2
+       | supply_b_na = 1276.1
+       | term_b_na = -306.2
+       | iq_state_a_ua = 0.96991
+       | iq_state_b_ua = 0.96991
+       | iq_ua = 0.96991
+     - ``quiescent``: met, 0.969911 uA (at most 1.5) at ff_hot_low vdd=1.8
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml quiescent --corner ss_rc_low --at vdd=1.8``
-     - | vdd_a_na = 765.51
-       | term_a_na = 19.589
-       | vdd_b_na = 765.51
-       | term_b_na = 19.589
-       | iq_state_a_ua = 0.7851
-       | iq_state_b_ua = 0.7851
-       | iq_ua = 0.7851
-     - ``quiescent``: met, 0.785096 uA (at most 1.5) at ss_rc_low vdd=1.8
+     - | supply_a_na = 985.01
+       | term_a_na = 22.308
+       | supply_b_na = 985.01
+       | term_b_na = 22.308
+       | iq_state_a_ua = 1.0073
+       | iq_state_b_ua = 1.0073
+       | iq_ua = 1.0073
+     - ``quiescent``: met, 1.00732 uA (at most 1.5) at ss_rc_low vdd=1.8
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml quiescent --corner ff_rc_high --at vdd=1.8``
-     - | vdd_a_na = 518.93
-       | term_a_na = -319.11
-       | vdd_b_na = 518.93
-       | term_b_na = -319.11
-       | iq_state_a_ua = 0.19982
-       | iq_state_b_ua = 0.19982
-       | iq_ua = 0.19982
-     - ``quiescent``: met, 0.199822 uA (at most 1.5) at ff_rc_high vdd=1.8
+     - | supply_a_na = 1061.1
+       | term_a_na = -312.04
+       | supply_b_na = 1061.1
+       | term_b_na = -312.04
+       | iq_state_a_ua = 0.74903
+       | iq_state_b_ua = 0.74903
+       | iq_ua = 0.74903
+     - ``quiescent``: met, 0.749029 uA (at most 1.5) at ff_rc_high vdd=1.8
 
 3.5 bias_startup
 ----------------

@@ -265,7 +265,7 @@ and clamp a. The gates of that run, read back from its waveform, closed and
 opened once in every cycle. The edge count windows ended a quarter period
 before the stop, and ``coldstart`` stops when the rail passes 1.75 V, at any
 phase of the source. There the window boundary fell 4 us after a closing,
-and as the rising rail delayed each closing by about 3 us a cycle, one
+and as the rising rail delayed each closing by about 7 us a cycle, one
 closing moved across the boundary. The windows now end at three quarters
 of a source period, mid-way through the second half cycle, where no switch
 changes state, and the same waveform gives 2 edges in each of its 11
