@@ -9,101 +9,135 @@ offset trim. A passive bridge of low-threshold devices charges the rail from
 0 V until a beta-multiplier bias wakes the comparators.
 
 ```
-            ina ──┬──────────────────────────────────────────────┐
-   piezo          ├─ forward_core a (comparator, trim, logic, PMOS) ── vrect
-  Ip, Cp, Rp      ├─ clamp_core a   (comparator, trim, logic, NMOS) ── pgnd
-                  │                                                │
-            inb ──┼─ forward_core b ───────────────────────────── vrect
-                  ├─ clamp_core b ─────────────────────────────── pgnd
+            ina ──┬─ forward_core a (comparator, trim DAC, PMOS) ── vrect
+   piezo          │    └─ forward_driver a (one-shot, interlock, gate drive)
+  Ip, Cp, Rp      ├─ clamp_core a   (comparator, trim DAC, NMOS) ─── pgnd
+                  │    └─ clamp_driver a
+            inb ──┼─ forward_core b, forward_driver b ──────────── vrect
+                  ├─ clamp_core b, clamp_driver b ──────────────── pgnd
                   └─ coldstart_bridge (4 diode-connected LVT devices)
 
    vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
    bias (beta multiplier, start-up, ready) ── en, vdd, vss
 ```
 
-## Results at typical
+## Results
 
-The table below gives the figures of the schematic (not an extracted layout)
-at tt, 27 C. Each names the bench that made it, run by
-`signoff sim signoff/rectifier.toml BENCH --corner tt` on the tree as
-committed.
+The figures below come from the clean-clone CI run of the commit "Measure
+the twin release in either order, count takeover edges at a fixed source
+phase, rerun one crossing bench from kept runs" (`signoff run`), unless a
+row names another run. In that run the two forward cores are simulated
+from their drawn and extracted layout and every other block from its
+schematic. The schematic column comes from
+`signoff sim signoff/rectifier.toml rated --corner tt --schematic` on the
+same tree.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Rail after cold start into 60 kohm, mean of the last 2 cycles at 100 ms | 1.427 V | 1.2 to 1.8 V | `typical` |
-| Efficiency, rated source into 60 kohm, after trim | 94.21 % | at least 70 % | `rated` |
-| Rail, rated source into 60 kohm, after trim | 1.484 V | 1.2 to 1.8 V | `rated` |
-| Reverse charge, rated point | 0.002 % | at most 2 % | `rated` |
-| Gate edges of every switch per cycle | 2 | exactly 2 | `rated` |
-| Trim codes (forward a, b; clamp a, b) | 8, 8, 8, 8 | 0 to 15 | `rated` |
-| Quiescent current at 1.8 V | 0.668 uA | at most 1.5 uA | `quiescent` |
-| Bias reference current | 70.9 nA | 60 to 80 nA | `bias_startup` |
-| Wake level of `ready` | 1.084 V | 0.95 to 1.15 V | `bias_startup` |
-| Bias loop gain margin | 7.95 dB | above 0 dB | `bias_loop` |
+The rated point at tt (1.5 V, 27 C) is given below.
 
-Across the three corners (tt at 1.5 V and 27 C, slow at ss, 1.2 V and 0 C,
-fast at ff, 1.8 V and 70 C) the sign-off run of CI gave the worst figures
-below, also from the schematic.
+| Figure | Schematic | Forward cores extracted | Limit | Bench |
+|---|---|---|---|---|
+| Efficiency, rated source into 60 kohm, after trim | 93.12 % | 93.13 % | at least 70 % (stretch 80 %) | `rated` |
+| Rail, rail settled to its own level | 1.4448 V | 1.4452 V | 1.2 to 1.8 V | `rated` |
+| Remaining rail drift a cycle | 0.075 mV | 0.278 mV | under 1 mV | `rated` |
+| Time points a steady-state cycle | 971 | 997 | at most 1,000 | `rated` |
+| Reverse charge, rated point | 0.0017 % | | at most 2 % | `rated` |
+| Rail after cold start into 60 kohm, 100 ms | | 1.4207 V | 1.2 to 1.8 V | `typical` |
+| Quiescent current at 1.8 V | | 0.875 uA | at most 1.5 uA | `quiescent` |
+
+Across the three corners (tt at 1.5 V and 27 C, slow at ss, 1.2 V and 0 C
+with high R and C, fast at ff, 1.8 V and 70 C with low R and C) the same CI
+run gave the worst figures below, with the forward cores extracted.
 
 | Figure | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| Efficiency with the rail held at 1.2 V and 1.8 V, after trim | 91.5 % | fast, 1.2 V | at least 55 % | `efficiency` |
-| Reverse charge, after trim | 0.215 % | fast, 1.8 V | at most 2 % | `efficiency` |
-| Rail, rated source into 60 kohm | 1.479 V | fast | 1.2 to 1.8 V | `rated` |
+| Efficiency with the rail held at 1.2 V and 1.8 V, after trim | 90.73 % | fast, 1.2 V | at least 55 % | `efficiency` |
+| Reverse charge, after trim | 0.331 % | fast, 1.8 V | at most 2 % | `efficiency` |
+| Rail, rated source into 60 kohm | 1.4289 V to 1.4502 V | fast, slow | 1.2 to 1.8 V | `rated` |
+| Gate edges of every switch a cycle | 2 | every corner and rail | exactly 2 | `efficiency` |
 | Passive rail from 0 V into 120 kohm | 1.300 V at the stop | slow | at least 1.2 V | `coldstart` |
-| Takeover from 0 V into 120 kohm | every switch, 10 cycles | slow | once a cycle | `coldstart` |
+| Takeover from 0 V into 120 kohm | every switch, once a cycle | slow | once a cycle | `coldstart` |
 | Bias loop gain margin | 7.28 dB | fast | above 0 dB | `bias_loop` |
+| Late clamp released by its twin, lag to its partner | 0 held cycles, 0.008 us | fast | 0 cycles, 1 us | `twin_release` |
 
-At 100 ms the rail still rises by 12 mV in 10 ms toward about 1.48 V, the
-rated rail of the `rated` bench. The cold start is plotted in
-`doc/typical_coldstart.png` (made by `make plots`): the active bridge takes
-over near 38 ms, when the passive bridge has lifted the rail past the wake
-level of the bias, and from then on every switch closes and opens once a
-cycle.
+Mismatch is run at tt over 20 fixed seeds, each seed in one run that holds
+the trim procedure and every threshold reading. The figures below are from
+the same CI run.
 
-The efficiency row is required with the forward cores extracted; no layout is
-drawn yet, so the figure above is schematic only. Every row that is not met,
-and every part not built yet, is listed with its reason in `signoff/pending`.
+| Figure | Forward a | Forward b | Clamp a | Clamp b | Limit |
+|---|---|---|---|---|---|
+| Offset sigma before trim | 1.65 mV | 1.99 mV | 1.34 mV | 1.27 mV | reported |
+| Sigma over the trim half range | 0.114 | 0.137 | 0.127 | 0.120 | at most 0.25 |
+| Largest trimmed threshold, any comparator and seed | 1.65 mV (seed 18) | | | | at most 3 mV |
+
+One forward core (comparator, local bias, trim DAC and power switch) is
+drawn by `layout/forward_core.py` and signed off on its own in
+`signoff/forward_core.toml`. The same CI run gave the figures below, and
+the drawing is shown in `doc/forward_core_layout.png`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Magic DRC errors | 0 | 0 |
+| netgen LVS | match | match |
+| Area | 1104 um2 (48 x 23 um) | |
+| Trimmed threshold, extracted core in a half-bridge fixture, 20 seeds | 1.71 mV worst (seed 18) | at most 3 mV |
+
+Range crossings outside the sign-off corners (ss at 70 C and 1.2 V, ff at
+0 C and 1.8 V, ff at 70 C and 1.2 V, and the resistor and capacitor corner
+against the transistors) are recorded in `doc/corners.rst`, each with the
+command that made it. The integration setting is checked against a run
+with ten times tighter tolerances in section 2 of `doc/design_notes.rst`.
+
+Every row that is not met, and every part not built yet, is listed with its
+reason in `signoff/pending`.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. It judges every row of
-`signoff/rectifier.toml` against the locked limits. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+`signoff/rectifier.toml` and `signoff/forward_core.toml` against the locked
+limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Use
 
-Two commands do all the set-up and running:
+The commands below build and check the design.
 
 | Command | What it does |
 |---|---|
+| `.ci/run` | installs the Python packages, runs the tests (`python3 -m pytest`), draws the forward core, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make typical` | the whole rectifier from cold start into the rated load at tt |
-| `.ci/run` | installs the Python packages, runs the tests (`python3 -m pytest`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the forward core into `build/layout/forward_core.gds` |
+| `make layout-plot` | redraws `doc/forward_core_layout.png` |
+| `make signoff` | draws the core and signs off both configurations |
+| `make corners` | the sign-off of both configurations, the range crossings and the reference run |
+| `make crossings` | the range crossings alone, written to `doc/corners.rst` |
+| `make reference` | the integration setting against its reference at tt, slow and fast |
 
-`.ci/run` needs ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on the
-machine; it installs numpy, pytest, matplotlib and gdstk from PyPI. Its wall
-time on 8 cores is recorded in section "CI time" below. Other targets:
-`make tables` regenerates the gm/ID and delay tables, `make coldstart`,
-`make quiescent` and `make bias` run single benches.
+`.ci/run` needs ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on
+the machine, and installs numpy, pytest, matplotlib and gdstk from PyPI.
+`make tables` regenerates the gm/ID and delay tables, and `make coldstart`,
+`make quiescent` and `make bias` run single benches. The trim codes are
+pins, so the design has no logic block, and there is no RTL or OpenROAD
+flow.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: `forward_core`, `clamp_core`, `bias`, `coldstart_bridge`, and the top `rectifier` |
-| `benches/` | ngspice decks, the piezo source and board, the trim bench and the measurement code |
+| `cells/` | one block a file: `forward_core`, `clamp_core`, `forward_driver`, `clamp_driver`, `bias`, `coldstart_bridge`, and the top `rectifier` |
+| `benches/` | ngspice decks, command benches (trim, offset, core trim, reference, crossings), the piezo source and board, and the measurement code |
+| `layout/` | the forward core's gdstk script and its plot |
 | `tables/` | gm/ID and driver delay tables with their generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, range crossings, plots |
 | `tests/` | tests of the measurement code, planted faults |
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty `HOME` took 1005 s (16.8 min) of
-wall time on 8 cores, for commit "Add fixed-code and unequal-terminal runs
-for the review findings". Most of it is the two 100 ms cold starts of
-`typical` (tt and fast), at about 13 s of CPU for each simulated ms of the
-whole rectifier. On 2 cores the same run is expected to take about four
-times as long.
+`.ci/run` on a clean clone with an empty `HOME`, measured with
+`/usr/bin/time`, took 30.3 minutes of wall time and 166 CPU-minutes
+(9,929 s user and 47 s system) on 8 cores, for the commit named in
+"Results". That run shared the machine with about three other simulation
+processes, which raised both figures. The previous run on an idle machine,
+before the twin-release and takeover fixes and with the same benches, took
+20.1 minutes and 120 CPU-minutes.
