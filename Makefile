@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot test signoff clean
+.PHONY: all tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot model offset-run datasheet test signoff clean
 
 all: test signoff
 
@@ -49,10 +49,33 @@ corners: layout
 	$(MAKE) crossings reference
 
 # ============================================================================
-# Datasheet plots (generated from a typical run)
+# Model and datasheet
 # ============================================================================
+# model curves with transistor end points, one corner after another because
+# each run empties the bench's folder; results are kept in build/model/
+MODEL_CORNERS := tt slow fast
+
+model: layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/studies.toml model_curves --corner $$corner || exit 1; \
+	  rm -rf build/model/$$corner && mkdir -p build/model/$$corner; \
+	  cp build/signoff/studies.sim.model_curves/spec/model_curves/$$corner/model.json \
+	     build/signoff/studies.sim.model_curves/spec/model_curves/$$corner/model_curves.csv build/model/$$corner/ || exit 1; \
+	done
+
+# 20 mismatch seeds of the offset bench, logs kept in build/offset/
+offset-run: layout
+	signoff sim $(CONFIG) offset --corner tt
+	rm -rf build/offset && mkdir -p build/offset
+	for run in build/signoff/rectifier.sim.offset/spec/offset/tt_sample_*; do \
+	  cp $$run/command.log build/offset/$$(basename $$run).log || exit 1; \
+	done
+
 plots: typical
 	$(PYTHON) doc/plot_typical.py build/signoff/rectifier.sim.typical/spec/typical/tt doc/typical_coldstart.png
+
+datasheet: model offset-run plots layout-plot
+	$(PYTHON) doc/plot_datasheet.py build/model build/offset doc
 
 # ============================================================================
 # Drawn forward core (hand-placed gdstk script) and its picture

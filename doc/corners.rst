@@ -92,9 +92,9 @@ The following benches are run at each crossing.
 3. Results
 ==========
 
-The study made 30 runs in 28 minutes of wall time. Of these, 30 printed
-figures and none failed. Of the 55 rows judged, 1 was missed. A missed row
-is a result of the study, and a failed run is never counted as a pass.
+The study made 30 runs, 48 minutes of run time in all. Of these, 30 printed
+figures and none failed. Of the 55 rows judged, none were missed. A missed
+row is a result of the study, and a failed run is never counted as a pass.
 
 3.1 efficiency
 --------------
@@ -339,11 +339,11 @@ results.
        | active_v = 1.7501
        | terminal_max_v = 1.6852
        | takeover_cycles = 11
-       | takeover_edges_min = 1
+       | takeover_edges_min = 2
        | takeover_edges_max = 2
-       | takeover = 0
+       | takeover = 1
      - | ``coldstart_passive``: met, 1.30003 V (at least 1.2) at ff_cold_high
-       | ``coldstart_takeover``: missed, 0 (at least 1) at ff_cold_high
+       | ``coldstart_takeover``: met, 1 (at least 1) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml coldstart --corner ff_hot_low``
      - | passive_v = 1.3
@@ -351,7 +351,7 @@ results.
        | terminal_inb_v = 1.6093
        | active_v = 1.7501
        | terminal_max_v = 1.6093
-       | takeover_cycles = 11
+       | takeover_cycles = 10
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
@@ -364,7 +364,7 @@ results.
        | terminal_inb_v = 1.8246
        | active_v = 1.7501
        | terminal_max_v = 1.8246
-       | takeover_cycles = 11
+       | takeover_cycles = 10
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1

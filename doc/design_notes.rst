@@ -273,6 +273,51 @@ cycles. The ``typical`` bench ends on whole periods, so its windows are
 unchanged. The crossings of ``coldstart`` were run again after the fix and
 are recorded in the range-crossing study.
 
+1.22 Block-run tester ramp short of the early codes
+---------------------------------------------------
+
+The model's block runs first used the production tester ramp on one core,
+which forces 20 uA and falls from there. An early code opens at its
+threshold over the on-resistance, and at tt code 15 of the forward core
+that is about 27 uA, so the switch opened on the tester's rise, chattered
+and spent its one-shot. The forced current now starts 10 uA above the
+current at which the drop meets the code's static threshold (20 uA at
+least) and ends 10 uA below it, and a 2 us request pulse stands in for the
+other comparator on the terminal, which re-arms the one-shot as it does in
+the bridge.
+
+1.23 Tester rise before the bias was ready
+------------------------------------------
+
+At slow, ``ready`` rose only 0.5 us before the production tester's rise at
+30 us, and the comparator took about 15 us more to settle, so the forward
+turn-on delay read 8.8 us against about 1.2 us. The block runs start the
+rise at 60 us. At fast the supply step at the start of a ``uic`` run
+stopped two codes with a time step too small in the driver's limiter, and
+the supply now ramps in 1 us.
+
+1.24 Turn-off delay taken at the wrong slope
+--------------------------------------------
+
+Under the tester's 0.4 uA/us fall the forward threshold at tt read 2.6 mV
+below the comparator's static switching point, and the model, which adds
+the delay times the source's own slope, would have placed it between 1.1
+and 2.6 mV off. The block runs now force the current through zero at the
+rated source's 0.157 uA/us, so the delay is read where the model uses it
+(review row R13). The model's trim then picks code 8 on all four
+comparators, as the transistor trim does.
+
+1.25 Threshold read at the last closed sample
+---------------------------------------------
+
+The offset and core trim benches read a threshold at the last sample with
+the gate at least 99 % closed. In the block runs this reading gave +0.67 mV
+at tt, code 8, where a straight-line fit of the sensed voltage over the
+ramp, read at the gate's half-way point, gave +0.01 mV. The block runs use
+the line fit. The two benches still use the last-sample rule, their rows
+are met with about 1.3 mV of margin, and the difference is listed in
+``signoff/pending`` until its cause is found.
+
 2. Simulation cost
 ==================
 

@@ -9,13 +9,14 @@ Design review of the rectifier
 1. Findings
 ===========
 
-The plan was reviewed three times by reading, with each fault worked as a
-concrete case. The table below lists every fault found, the fix now in the
-circuit or the bench, and the test or run that covers it. R1 to R7 come from
-the first review of the architecture, C1 to C4 from the second review of the
-plan and the specification, and R8 to R12 from the review of the first
-transistor-level cut. "Pending" means the covering run is not built yet and is
-listed in ``signoff/pending``.
+The plan was reviewed by reading, with each fault worked as a concrete
+case. The table below lists every fault found, the fix now in the circuit
+or the bench, and the test or run that covers it. R1 to R7 come from the
+first review of the architecture, C1 to C4 from the second review of the
+plan and the specification, R8 to R12 from the review of the first
+transistor-level cut, and R13 and R14 from the review of the loss model.
+"Pending" means the covering run is not built yet and is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +185,26 @@ listed in ``signoff/pending``.
        ``forward_core`` is drawn.
      - LVS of the drawn ``forward_core`` and ``core_offset`` over 20 seeds on
        the extracted core (``signoff/forward_core.toml``).
+   * - R13
+     - The model's turn-off delay taken under the production tester's
+       0.4 uA/us fall would hold the comparator at 2.5 times the overdrive
+       rate of the bridge. At tt the forward threshold read under that
+       ramp sits 2.6 mV below the static switching point. At the bridge's
+       slope the shift lies between 1.1 mV (a fixed delay) and 2.6 mV (a
+       fixed shift), so either guess can miss by most of a 1.9 mV trim step.
+     - medium
+     - The block runs force the current through zero at the rated source's
+       0.157 uA/us, so the delay is read at the slope it has in the bridge.
+       The production tester keeps its own ramp.
+     - ``model`` at tt: the model's trim picks the transistor codes and its
+       efficiency is within 3 points of a transistor run at those codes
+       (row ``model_agreement``).
+   * - R14
+     - The two forward cores, and the two clamps, are one circuit each. At
+       a nominal draw a block run of each of the four would only repeat
+       itself.
+     - low
+     - One core of each kind is run, and both cores of the kind take its
+       figures. Mismatch is judged by the ``offset`` bench on the whole
+       rectifier, not by the model.
+     - ``model`` bench, which prints the model's parameters.

@@ -21,7 +21,7 @@ def main(run_folder, output):
 
     axes[0].plot(time, data["v(vrect)"], lw=1)
     axes[0].set(xlabel="time (ms)", ylabel="vrect (V)")
-    axes[0].set_title("Cold start into 60 kohm, tt, schematic (bench typical)", fontsize=9)
+    axes[0].set_title("Cold start into 60 kohm, tt, forward cores extracted (bench typical)", fontsize=9)
     axes[0].grid(alpha=0.3)
 
     # last two cycles, gates scaled and offset so the four traces do not overlap

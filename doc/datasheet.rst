@@ -1,0 +1,490 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    Synchronous piezo rectifier, datasheet
+.. ----------------------------------------------------------------------------
+
+=========================================
+Synchronous piezo rectifier, SKY130 1.8 V
+=========================================
+
+1. Description
+==============
+
+The rectifier is a full-wave active-diode bridge for a thin-film PZT
+harvester feeding a self-powered vibration sensor. It turns the current of
+a 50 uA, 500 Hz source with 2 nF and 1 Mohm into a DC rail of 1.2 to 1.8 V
+across 0 to 70 C, on the 1.8 V devices of the SKY130 PDK. Two PMOS forward
+switches and two NMOS ground clamps are each closed and opened by their own
+continuous-time common-gate comparator, which senses the drop across its
+switch. Each comparator has a 4-bit binary current trim, set at production
+test through pins. A passive bridge of low-threshold devices carries the
+rail from 0 V until a beta-multiplier bias wakes the comparators.
+
+At the rated source into 60 kohm the rail settles at 1.445 V and the bridge
+converts 93.1 % of the power into its terminals, with both forward cores
+simulated from their drawn and extracted layout.
+
+2. Block diagram
+================
+
+Each core holds the comparator, its local bias, the trim DAC and the power
+switch. Each driver holds the inverter chain, the one-shot, the interlock
+with the switch of the same type on the other terminal, and the gate
+driver.
+
+::
+
+            ina ──┬─ forward_core a (comparator, trim DAC, PMOS) ── vrect
+   piezo          │    └─ forward_driver a (one-shot, interlock, gate drive)
+  Ip, Cp, Rp      ├─ clamp_core a   (comparator, trim DAC, NMOS) ─── pgnd
+                  │    └─ clamp_driver a
+            inb ──┼─ forward_core b, forward_driver b ──────────── vrect
+                  ├─ clamp_core b, clamp_driver b ──────────────── pgnd
+                  └─ coldstart_bridge (4 diode-connected LVT devices)
+
+   vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
+   bias (beta multiplier, start-up, ready) ── en, vdd, vss
+
+A closed switch stays closed until its comparator sees the current fall
+through its trimmed threshold, and it then stays open until the comparator
+of the other switch on its terminal has requested. The same-type switch on
+the other terminal holds it open while it is closed, so the piezo is never
+shorted through two clamps or two forward switches, whatever the codes.
+
+3. Pins
+=======
+
+The top cell ``rectifier`` has the pins below. The trim pins are static.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - ``ina``, ``inb``
+     - analog
+     - piezo terminals, clamped to ``pgnd`` and ``vrect``
+   * - ``vrect``
+     - power out
+     - rectified rail, 1.2 to 1.8 V
+   * - ``vdd``
+     - power in
+     - control supply, joined to ``vrect`` at the next level
+   * - ``pgnd``
+     - ground
+     - power ground of the clamps and the passive bridge
+   * - ``vss``
+     - ground
+     - ground of the bias, comparators and drivers
+   * - ``en``
+     - digital in
+     - high enables active mode once the bias is ready, low leaves the passive bridge alone with the bias off
+   * - ``trim_forward_a[3:0]``, ``trim_forward_b[3:0]``, ``trim_clamp_a[3:0]``, ``trim_clamp_b[3:0]``
+     - digital in
+     - comparator trim codes, 0 for the latest turn-off and 15 for the earliest
+
+4. Electrical characteristics
+=============================
+
+The table below holds every row of the specification. Unless a row names
+another run, the transistor figures come from the clean-clone CI run
+(``signoff run signoff/rectifier.toml`` and
+``signoff run signoff/forward_core.toml``) of the commit named in the
+README. The corners are tt (tt, 1.5 V, 27 C), slow (ss, 1.2 V, 0 C, high
+resistors and capacitors) and fast (ff, 1.8 V, 70 C, low resistors and
+capacitors). The extracted column has both forward cores simulated from
+their drawn layout and every other block as schematic. The schematic column
+is from ``signoff sim signoff/rectifier.toml rated --corner tt
+--schematic``, and the model column from the ``model`` bench at tt
+(section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 12 10 12 10 14
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Schematic
+     - Extracted
+     - Model
+     - Run
+   * - Efficiency, rated point
+     - rated source into 60 kohm, after trim, tt
+     - at least 70 % (stretch 80 %)
+     - 93.12 %
+     - 93.13 %
+     - 93.53 %
+     - ``rated``, ``model``
+   * - Rail, rated point
+     - as above, rail settled, every corner
+     - 1.2 to 1.8 V
+     - 1.445 V (tt)
+     - 1.429 to 1.450 V
+     - 1.457 V (tt)
+     - ``rated``, ``model``
+   * - Rail after cold start
+     - from 0 V into 60 kohm, 100 ms, tt
+     - 1.2 to 1.8 V
+     -
+     - 1.421 V
+     -
+     - ``typical``
+   * - Efficiency, held rail
+     - rail held at 1.2 V and 1.8 V, every corner, after trim at 27 C
+     - at least 55 %
+     -
+     - 90.73 % worst (fast, 1.2 V)
+     - 90.96 % worst (slow, 1.2 V)
+     - ``efficiency``, ``model_curves``
+   * - Reverse charge
+     - as above, share of the forward charge a cycle
+     - at most 2 %
+     - 0.0017 % (tt, rated)
+     - 0.331 % worst (fast, 1.8 V)
+     - 0 % (tt, rated)
+     - ``efficiency``, ``model``
+   * - Gate edges a cycle
+     - every switch, corner and held rail
+     - exactly 2
+     -
+     - 2
+     -
+     - ``efficiency``
+   * - Trimmed offset
+     - every comparator, 20 seeds, tt
+     - at most 3 mV
+     -
+     - 1.65 mV worst (seed 18)
+     -
+     - ``offset``
+   * - Trimmed offset, drawn core
+     - extracted forward core in a half-bridge fixture, 20 seeds, tt
+     - at most 3 mV
+     -
+     - 1.71 mV worst (seed 18)
+     -
+     - ``core_trim``
+   * - Offset sigma before trim
+     - forward a, forward b, clamp a, clamp b, code 8, 20 seeds, tt
+     - reported
+     -
+     - 1.65, 1.99, 1.34, 1.27 mV
+     -
+     - ``offset``
+   * - Sigma over the trim half range
+     - as above
+     - at most 0.25
+     -
+     - 0.114, 0.137, 0.127, 0.120
+     -
+     - ``offset``
+   * - Quiescent current
+     - bias, comparators and drivers at idle, 1.8 V, tt
+     - at most 1.5 uA
+     -
+     - 0.875 uA
+     - 0.875 uA (block run)
+     - ``quiescent``, ``model``
+   * - Passive rail
+     - from 0 V into 120 kohm, ``en`` low, slow
+     - at least 1.2 V
+     -
+     - 1.300 V at the stop
+     -
+     - ``coldstart``
+   * - Takeover
+     - from 0 V into 120 kohm, ``en`` high, slow
+     - every switch once a cycle
+     -
+     - met
+     -
+     - ``coldstart``
+   * - Bias start-up
+     - supply ramps of 20 ms and 10 us, every corner
+     - starts
+     -
+     - starts
+     -
+     - ``bias_startup``
+   * - Bias loop gain margin
+     - every corner
+     - above 0 dB
+     -
+     - 7.28 dB worst (fast)
+     -
+     - ``bias_loop``
+   * - Model against transistors
+     - efficiency at the rated point, tt
+     - at most 3 pp
+     -
+     -
+     - 0.41 pp
+     - ``model``
+   * - Trim misses of the model
+     - codes the model picks and the transistors reject, tt
+     - none (stretch)
+     -
+     -
+     - none
+     - ``model``
+
+The drawn forward core has zero Magic DRC errors and matches its schematic
+in netgen LVS, and it covers 1104 um2 (48 x 23 um).
+
+5. Operating limits
+===================
+
+The limits below hold for every use of the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Rail ``vrect`` in active mode
+     - 1.2 to 1.8 V
+   * - Rail with ``en`` low
+     - at most 1.45 V, because the terminals then swing a diode drop above the rail and every device must stay under 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - Source
+     - rated 50 uA peak at 500 Hz, 2 nF, 1 Mohm
+
+The IP has no protection of its own against a rail above 1.8 V. That is
+left to the regulator that follows, and the load must keep the rail at or
+below 1.8 V.
+
+6. Trim
+=======
+
+Each code is found at production test, at 27 C and a rail of 1.5 V, from
+the sign of the reverse current on ``vrect``. The forward comparators are
+trimmed first with both clamps at code 0, and the clamps then with both
+forward codes at 0, so that the switch under trim is always the first of
+its pair to open. Each pass is four steps of successive approximation on
+the 2 us average of the ``vrect`` current, where a dip below -1 uA reads
+late. The kept code is one above the highest code that read late. At
+nominal devices the procedure picks code 8 on all four comparators.
+
+7. Loss model
+=============
+
+The model in ``model/rectifier_model.py`` predicts efficiency and reverse
+charge from the switch on-resistance, each comparator's threshold at every
+code and its delays, and the control current, all taken by the ``model``
+bench from block runs at the same corner (``benches/block_runs.py``). A
+half cycle carries 2 Ip/w, of which 2 Cp Vrect swings the piezo and the
+piezo resistance takes its share. Conduction loss is the on-resistance of
+the conducting pair times the mean square of the terminal current, control
+loss is the rail times the quiescent current, and a turn-on late by the
+delay costs half of Cp times the square of the overshoot. The pair's first
+switch to open sets the current at the opening, its threshold over its
+on-resistance less the fall of the current during its turn-off delay, and
+that current gives the early tail or the late reverse charge.
+
+The model runs the same two-pass trim on its own sign of the reverse
+current, and a transistor run of the whole rectifier at the model's codes
+checks it. At tt the model and the transistors agree within the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, rated source, 60 kohm)
+     - Model
+     - Transistors
+   * - Efficiency
+     - 93.53 %
+     - 93.13 %
+   * - Rail
+     - 1.457 V
+     - 1.445 V
+   * - Reverse charge
+     - 0 %
+     - 0.0017 %
+   * - Codes (forward a, b, clamp a, b)
+     - 8, 8, 8, 8
+     - 8, 8, 8, 8
+
+The model's losses at the rated point at tt are listed below. Reverse
+conduction and the early tail cost charge, not power in the bridge, so they
+show in the rail rather than in a loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss (tt, rated point)
+     - Model
+   * - Switch conduction
+     - 1.27 uW
+   * - Control current
+     - 1.18 uW
+   * - Turn-on overshoot
+     - 0.0005 uW
+   * - Load
+     - 35.4 uW
+
+The block runs give the parameters below at tt (``model`` bench). The
+thresholds at code 8 are the sensed voltage at the opening, with the early
+side positive. The clamp's delay is negative because its driver trips
+before the comparator output reaches mid-supply, where the static
+switching point is read, so only the sum of threshold and delay has a
+meaning of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (tt)
+     - Forward
+     - Clamp
+   * - On-resistance at a 1.5 V rail, 30 uA
+     - 610 ohm
+     - 500 ohm
+   * - Threshold at code 8, current falling at 0.157 uA/us
+     - +0.6 mV
+     - -0.1 mV
+   * - Turn-off delay after the static switching point, same ramp
+     - 22.3 us
+     - -13.6 us
+   * - Turn-on delay, terminal rising at 20 mV/us
+     - 1.1 us
+     - 0.7 us
+   * - Quiescent current of the whole control at 1.5 V and 1.8 V
+     - 0.815 uA, 0.875 uA
+     -
+
+8. Typical curves
+=================
+
+The cold start into 60 kohm at tt is shown below (``make plots``). The
+active bridge takes over once the passive bridge has lifted the rail past
+the wake level of the bias, and from then on every switch closes and opens
+once a cycle.
+
+.. image:: typical_coldstart.png
+
+Efficiency against the held rail and against the source amplitude at the
+rated load, at the three corners, is given below. The lines are model
+figures and the points are transistor runs at the model's codes, with the
+forward cores extracted, at each end of the sweep (``make model``).
+
+.. image:: efficiency_rail.png
+
+.. image:: efficiency_source.png
+
+The table below sets the model beside the transistor end points of the
+curves (bench ``model_curves``, forward cores extracted). The model holds
+within 0.6 points at tt and slow. At fast it reads 1.2 to 2.4 points high,
+where the transistors show 0.14 to 0.23 % of reverse charge at the model's
+codes (code 9 on every comparator) and the model none. At fast and 42 uA
+the transistor rail settles at 1.19 V, just under the range, because the
+model's rail there is 1.21 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt model
+     - tt transistors
+     - slow model
+     - slow transistors
+     - fast model
+     - fast transistors
+   * - Rail held at 1.2 V
+     - 91.55 %
+     - 91.44 %
+     - 90.96 %
+     - 91.02 %
+     - 91.88 %
+     - 90.73 %
+   * - Rail held at 1.8 V
+     - 94.24 %
+     - 93.69 %
+     - 94.50 %
+     - 94.07 %
+     - 93.93 %
+     - 91.56 %
+   * - 42 uA into 60 kohm
+     - 91.90 %
+     - 91.48 %
+     - 91.64 %
+     - 91.33 %
+     - 91.96 %
+     - 90.23 %
+   * - 60 uA into 60 kohm
+     - 94.55 %
+     - 94.12 %
+     - 94.69 %
+     - 94.35 %
+     - 94.34 %
+     - 92.61 %
+   * - 50 uA into 60 kohm (rated)
+     - 93.53 %
+     - 93.13 %
+     - 93.59 %
+     - 93.26 %
+     - 93.38 %
+     - 91.71 %
+
+The threshold of each comparator kind against its code, from the block runs
+at tt, is shown below. The static threshold is the comparator's own
+switching point under a slow ramp, and the other curve is read where the
+switch opens under a current that falls at the rated source's 0.157 uA/us.
+
+.. image:: threshold_code.png
+
+The offset of each comparator over 20 mismatch seeds at tt, before trim at
+code 8 and after trim, is shown below (``make offset-run``).
+
+.. image:: offset_trim.png
+
+9. Layout
+=========
+
+The forward core is drawn by ``layout/forward_core.py`` (``make layout``).
+The common-gate pair is a common-centroid quad with dummies, the NMOS units
+of the local diode, the branch sinks and the trim DAC form one array with
+dummies at its edges and every branch spread over it, and the PMOS power
+switch sits in its own guard ring. Every port is labelled on metal in the
+top cell.
+
+.. image:: forward_core_layout.png
+
+10. Noise
+=========
+
+Transient runs in ngspice are noiseless, so the comparator noise below is
+an estimate from ``.noise`` at the static threshold of code 8, at tt, from
+the block runs of the ``model`` bench. The decision noise is the output
+noise from 1 Hz to 10 MHz referred back by the comparator's gain at 1 Hz,
+which limits it to the comparator's own bandwidth. The input-referred
+density integrated over the same band is also given, and is dominated by
+noise beyond the comparator's bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate (``.noise``)
+     - Corner
+     - Forward
+     - Clamp
+   * - Decision noise, rms
+     - tt
+     - 41 uV
+     - 61 uV
+   * - Decision noise, rms
+     - slow, fast
+     - 42 uV, 42 uV
+     - 57 uV, 65 uV
+   * - Input-referred density at 1 kHz
+     - tt
+     - 266 nV/rtHz
+     - 305 nV/rtHz
+   * - Input-referred noise, 1 Hz to 10 MHz
+     - tt
+     - 440 uV
+     - 339 uV
+
+The decision noise is under 3 % of the 1.9 mV forward trim step and under
+5 % of the 1.4 mV clamp step, so it does not move a trim decision.

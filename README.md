@@ -81,6 +81,20 @@ the drawing is shown in `doc/forward_core_layout.png`.
 | Area | 1104 um2 (48 x 23 um) | |
 | Trimmed threshold, extracted core in a half-bridge fixture, 20 seeds | 1.71 mV worst (seed 18) | at most 3 mV |
 
+The loss model (`model/`) takes its parameters from block runs at the
+same corner and predicts the rated point at tt as below, beside a
+transistor run of the whole rectifier at the codes that the model's own
+trim picked (bench `model`, in the same CI run).
+
+| Figure | Model | Transistors, forward cores extracted | Limit |
+|---|---|---|---|
+| Efficiency | 93.53 % | 93.13 % | within 3 points of each other |
+| Rail | 1.457 V | 1.445 V | |
+| Trim codes (forward a, b, clamp a, b) | 8, 8, 8, 8 | accepted, no miss | no miss (stretch) |
+
+The datasheet is `doc/datasheet.rst`, with its curves made by
+`make model datasheet`.
+
 Range crossings outside the sign-off corners (ss at 70 C and 1.2 V, ff at
 0 C and 1.8 V, ff at 70 C and 1.2 V, and the resistor and capacitor corner
 against the transistors) are recorded in `doc/corners.rst`, each with the
@@ -98,6 +112,21 @@ machine and is not part of this repository. It judges every row of
 limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+Three planted faults, each a patch in `tests/faults/` that the sign-off
+applies to a copy, check that the checks can fail. The table below lists
+them with the row that each must turn from met to failing.
+
+| Patch | Slip | Row that fails |
+|---|---|---|
+| `bias_startup_slip.patch` | start-up injector gate tied to its source | `bias_startup` at slow |
+| `clamp_diode_units.patch` | clamp core's local bias diode entered with 2 units in place of 8 | `quiescent` |
+| `swapped_steering_buses.patch` | the two trim steering buses of the drawn core swapped in the layout script | LVS of `forward_core` |
+
+The clamp diode slip also moves the model. In a run of the `model` bench
+at tt on a patched copy, outside CI, the quiescent current rose to 1.68 uA
+at 1.8 V, the control loss from 1.18 to 2.18 uW, and the model efficiency
+from 93.53 % to 90.59 % (transistors 89.16 %).
+
 ## Use
 
 The commands below build and check the design.
@@ -112,6 +141,8 @@ The commands below build and check the design.
 | `make corners` | the sign-off of both configurations, the range crossings and the reference run |
 | `make crossings` | the range crossings alone, written to `doc/corners.rst` |
 | `make reference` | the integration setting against its reference at tt, slow and fast |
+| `make model` | the model bench with its curves and transistor end points at tt, slow and fast, kept in `build/model/` |
+| `make datasheet` | the model, the 20-seed offset run, the cold start and the layout plot, then the datasheet's curves in `doc/` |
 
 `.ci/run` needs ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on
 the machine, and installs numpy, pytest, matplotlib and gdstk from PyPI.
@@ -127,9 +158,10 @@ flow.
 | `cells/` | one block a file: `forward_core`, `clamp_core`, `forward_driver`, `clamp_driver`, `bias`, `coldstart_bridge`, and the top `rectifier` |
 | `benches/` | ngspice decks, command benches (trim, offset, core trim, reference, crossings), the piezo source and board, and the measurement code |
 | `layout/` | the forward core's gdstk script and its plot |
+| `model/` | the loss and error model and its trim procedure |
 | `tables/` | gm/ID and driver delay tables with their generator |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, range crossings, plots |
+| `doc/` | datasheet, design review, design notes, range crossings, plots and their scripts |
 | `tests/` | tests of the measurement code, planted faults |
 
 ## CI time
