@@ -366,6 +366,19 @@ comparator's final approach. ``trtol=1.5`` agreed within 0.05 us at every
 corner but took 1,010 points in ``rated`` at tt. With ``trtol=1.75``
 ``rated`` takes 997 points in its settled cycle at tt.
 
+On this machine a time point of the whole rectifier costs about 13 ms of
+CPU on an idle core, so the 997 points of a settled cycle take about 13 s.
+Points are not the whole price. A maximum step of 10 us in place of 5 us
+took a 1.3-cycle run at tt from 989 to 795 points a cycle and moved its
+efficiency by 0.02 points, but it cost as much CPU, because the longer
+steps took more Newton iterations each, so the maximum step stays at 5 us.
+The runs also slow each other down. One 1.3-cycle run at tt took 15.5 s of
+CPU alone, 19.5 to 19.8 s on average with three to five run at once, and
+22.9 s with eight. The clean-clone CI with eight jobs took 173
+CPU-minutes, of which the 20-seed ``offset`` bench took 93. ``.ci/run``
+therefore runs the sign-off with four jobs, and the same CI then took 130
+CPU-minutes in 36 minutes.
+
 3. Runs of the first cut
 ========================
 

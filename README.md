@@ -23,10 +23,9 @@ offset trim. A passive bridge of low-threshold devices charges the rail from
 
 ## Results
 
-The figures below come from the clean-clone CI run of the commit "Measure
-the twin release in either order, count takeover edges at a fixed source
-phase, rerun one crossing bench from kept runs" (`signoff run`), unless a
-row names another run. In that run the two forward cores are simulated
+The figures below come from the clean-clone CI run of the commit "Run the
+sign-off four jobs at a time to keep CI inside its CPU budget"
+(`signoff run`), unless a row names another run. In that run the two forward cores are simulated
 from their drawn and extracted layout and every other block from its
 schematic. The schematic column comes from
 `signoff sim signoff/rectifier.toml rated --corner tt --schematic` on the
@@ -167,9 +166,27 @@ flow.
 ## CI time
 
 `.ci/run` on a clean clone with an empty `HOME`, measured with
-`/usr/bin/time`, took 30.3 minutes of wall time and 166 CPU-minutes
-(9,929 s user and 47 s system) on 8 cores, for the commit named in
-"Results". That run shared the machine with about three other simulation
-processes, which raised both figures. The previous run on an idle machine,
-before the twin-release and takeover fixes and with the same benches, took
-20.1 minutes and 120 CPU-minutes.
+`/usr/bin/time` for the commit named in "Results", took 35.9 minutes of
+wall time and 130.4 CPU-minutes (7,786 s user and 40 s system) on 8 cores,
+with the sign-off running four jobs at a time. Both configurations ended
+in `SIGNOFF PASS`. The table below splits the CPU time by bench, from the
+run folders of that run.
+
+| Work | CPU-minutes |
+|---|---|
+| `offset`, 20 seeds at tt | 68.0 |
+| `typical` at tt and fast | 17.0 |
+| `efficiency` at 3 corners and 2 rails | 16.8 |
+| `rated` at 3 corners | 12.1 |
+| fixed-code, unequal-terminal and twin-release benches | 5.9 |
+| `coldstart` at slow | 4.0 |
+| `model` at tt | 3.0 |
+| `core_trim`, 20 seeds of the extracted core | 2.9 |
+| `quiescent`, bias benches and planted faults | 0.2 |
+| tests, layout, DRC, LVS and extraction | 0.4 |
+
+With eight jobs the same benches took 173 CPU-minutes in 28 minutes,
+because eight parallel ngspice runs each cost about 1.5 times the CPU of a
+run alone, against about 1.3 times for four (section 2 of
+`doc/design_notes.rst`). `CI_JOBS` sets the number of jobs. On 2 cores the
+run is expected to take about 65 minutes.
