@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import block_runs, trim_bench  # noqa: E402
 from benches.ngspice_session import SimulationError  # noqa: E402
+from benches.offset_bench import early_sign  # noqa: E402
 from model import rectifier_model as rm  # noqa: E402
 from model import trim as model_trim  # noqa: E402
 
@@ -26,11 +27,6 @@ CURVE_PEAKS    = tuple(np.round(np.arange(30e-6, 70.001e-6, 2e-6), 9))
 RAIL_RANGE     = (1.2, 1.8)
 
 
-def early_sign(kind):
-    # forward switches conduct with in above vrect, clamps with in below pgnd
-    return 1.0 if kind == "forward" else -1.0
-
-
 def parameters(blocks):
     """Model parameters from the block runs. Both cores of a kind take the
     figures of the one core that was run, because at a nominal draw the two
@@ -39,7 +35,7 @@ def parameters(blocks):
     thresholds = {}
     for core in rm.CORES:
         kind = blocks[core[0]]
-        sign = early_sign(core[0])
+        sign = early_sign(core)
         static = tuple(sign * 1e-3 * value for value in kind["static_threshold_mv"])
         comparators[core] = rm.Comparator(static, 1e-6 * kind["turn_off_delay_us"], 1e-6 * kind["turn_on_delay_us"])
         thresholds[core] = tuple(sign * 1e-3 * value for value in kind["threshold_mv"])

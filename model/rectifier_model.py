@@ -158,11 +158,12 @@ def overshoot(comparator, code, slope):
 # Operating point
 # ============================================================================
 def half_cycle(parameters, codes, source, rail, pair):
-    forward, clamp = pair
     openings = {}
+    resistance = 0.0
     for core in pair:
-        resistance = parameters.on_resistance(core[0], rail)
-        openings[core] = opening_current(parameters.comparators[core], codes[core], resistance, source)
+        own = parameters.on_resistance(core[0], rail)
+        openings[core] = opening_current(parameters.comparators[core], codes[core], own, source)
+        resistance += own
     # the first switch of the pair to open ends the conduction
     current = max(openings.values())
     tail = tail_charge(current, source)
@@ -174,7 +175,7 @@ def half_cycle(parameters, codes, source, rail, pair):
         "reverse_c": tail if current < 0 else 0.0,
         "early_c": tail if current > 0 else 0.0,
         "overshoot_v": lift,
-        "resistance_ohm": parameters.on_resistance("forward", rail) + parameters.on_resistance("clamp", rail),
+        "resistance_ohm": resistance,
     }
 
 
@@ -188,10 +189,10 @@ def operating_point(parameters, codes, source, rail):
     so the rail loses twice the tail either way."""
     start = conduction_start(source, rail)
     halves = [half_cycle(parameters, codes, source, rail, pair) for pair in PAIRS]
+    available = 2.0 * (source_charge(source) - swing_charge(source, rail) - resistor_charge(source, rail, start))
     lost = sum(half["reverse_c"] + half["early_c"] for half in halves)
-    delivered = 2.0 * (source_charge(source) - swing_charge(source, rail) - resistor_charge(source, rail, start)) - 2.0 * lost
-    forward = 2.0 * (source_charge(source) - swing_charge(source, rail) - resistor_charge(source, rail, start)) \
-        - sum(2.0 * half["early_c"] + half["reverse_c"] for half in halves)
+    delivered = available - 2.0 * lost
+    forward = available - sum(2.0 * half["early_c"] + half["reverse_c"] for half in halves)
     reverse = sum(half["reverse_c"] for half in halves)
 
     # losses in watts

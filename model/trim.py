@@ -50,7 +50,8 @@ def trim(parameters, source, rail):
 def misses(codes, thresholds, reverse_pct, threshold_limit=3e-3, reverse_limit=2.0):
     """Codes picked by the model that the transistors reject: a threshold
     beyond the limit at the code (block run), or more reverse charge than
-    the limit in the pair's rated transistor run."""
+    the limit in the rated transistor run, which gives one figure for both
+    pairs and so lists every code."""
     found = []
     for core in rm.CORES:
         code = codes[core]
