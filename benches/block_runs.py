@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure, tester  # noqa: E402
+from benches import measure, tester, trim_pins  # noqa: E402
 from benches.measure import _array, _clip, _scalar, _series, _trapezoid, _window  # noqa: E402
 from benches.ngspice_session import Session, SimulationError, VectorError  # noqa: E402
 from benches.trim_bench import OPTIONS  # noqa: E402
@@ -371,7 +371,8 @@ def _bias_and_core(kind):
 
 
 def resistance_deck(header, netlist, rail):
-    trims = "".join(f"rtrim{bit}   trim{bit} {'vdd' if MID_CODE >> bit & 1 else '0'} 10k\n" for bit in (3, 2, 1, 0))
+    trims = "".join(f"rtrim{bit}   trim{bit} {'vdd' if level else '0'} 10k\n"
+                    for bit, level in zip(trim_pins.BITS, trim_pins.levels(MID_CODE, 1.0)))
     return f"""* on-resistance of both power switches with their gates held closed
 .include {header}
 .include {netlist}
@@ -439,7 +440,7 @@ rtest    tester in {tester.RESISTOR:g}
 
 
 def quiescent_deck(header, netlist, rail):
-    trims = " ".join((["trim_hi"] + ["trim_lo"] * 3) * 4)
+    trims = " ".join(["trim_hi" if level else "trim_lo" for level in trim_pins.levels(MID_CODE, 1.0)] * 4)
     return f"""* idle current of the whole control with the terminals held
 .include {header}
 .include {netlist}
@@ -517,8 +518,8 @@ class Runner:
     def set_code(self, code):
         if code not in CODES:
             raise ValueError(f"code must be one of 0..15, got {code!r}")
-        for bit in (3, 2, 1, 0):
-            self.session.command(f"alter vtrim{bit} = {self.rail if code >> bit & 1 else 0.0}")
+        for bit, level in zip(trim_pins.BITS, trim_pins.levels(code, self.rail)):
+            self.session.command(f"alter vtrim{bit} = {level}")
 
 
 # ============================================================================

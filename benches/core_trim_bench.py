@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure, tester  # noqa: E402
+from benches import measure, tester, trim_pins  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
 from benches.trim_bench import OPTIONS  # noqa: E402
 
@@ -63,8 +63,8 @@ class Fixture:
         self.session.command(f"option temp={TEMP}")
 
     def ramp(self, code):
-        for bit in (3, 2, 1, 0):
-            self.session.command(f"alter vtrim{bit} = {RAIL if code >> bit & 1 else 0.0}")
+        for bit, level in zip(trim_pins.BITS, trim_pins.levels(code, RAIL)):
+            self.session.command(f"alter vtrim{bit} = {level}")
         self.session.command("destroy all")
         self.session.run(f"tran 0.5u {tester.RUN_TIME:g} 0 1u uic")
         return {name: self.session.vector(name) for name in ["time", *PROBES]}

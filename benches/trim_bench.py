@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure  # noqa: E402
+from benches import measure, trim_pins  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
 
 # ============================================================================
@@ -105,8 +105,7 @@ class Bench:
 
     def set_codes(self, codes, rail):
         for core in CORES:
-            for bit in (3, 2, 1, 0):
-                level = rail if codes[core] >> bit & 1 else 0.0
+            for bit, level in zip(trim_pins.BITS, trim_pins.levels(codes[core], rail)):
                 self.session.command(f"alter {pin(core, bit)} = {level}")
 
     def set_condition(self, temp, rail):
