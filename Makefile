@@ -4,29 +4,42 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot model offset-run datasheet test signoff clean
+.PHONY: all setup tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot model offset-run datasheet test signoff clean
 
 all: test signoff
 
 # ============================================================================
+# Python packages
+# ============================================================================
+# the stamp keeps a fresh clone from needing a separate install step
+PACKAGES := numpy pytest matplotlib gdstk
+STAMP    := build/.packages
+
+setup: $(STAMP)
+
+$(STAMP):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	mkdir -p build && touch $@
+
+# ============================================================================
 # Generated tables
 # ============================================================================
-tables:
+tables: $(STAMP)
 	$(PYTHON) tables/generate.py
 
 # ============================================================================
 # Single benches at one corner
 # ============================================================================
-typical:
+typical: layout
 	signoff sim $(CONFIG) typical --corner tt
 
-coldstart:
+coldstart: layout
 	signoff sim $(CONFIG) coldstart --corner slow
 
-quiescent:
+quiescent: layout
 	signoff sim $(CONFIG) quiescent --corner tt --at vdd=1.8
 
-bias:
+bias: layout
 	signoff sim $(CONFIG) bias_startup --corner tt
 	signoff sim $(CONFIG) bias_loop --corner tt
 
@@ -35,11 +48,11 @@ bias:
 # ============================================================================
 # the integration setting against its reference, one corner after another
 # because each run empties the bench's folder
-reference:
+reference: layout
 	for corner in tt slow fast; do signoff sim benches/studies.toml reference --corner $$corner || exit 1; done
 
 # range crossings, written to doc/corners.rst
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # corners, mismatch and trim, the drawn core, the crossings and the reference
@@ -80,7 +93,7 @@ datasheet: model offset-run plots layout-plot
 # ============================================================================
 # Drawn forward core (hand-placed gdstk script) and its picture
 # ============================================================================
-layout:
+layout: $(STAMP)
 	$(PYTHON) layout/forward_core.py build/layout/forward_core.gds
 
 layout-plot: layout
@@ -89,7 +102,7 @@ layout-plot: layout
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: layout
