@@ -13,8 +13,8 @@ coldstart: passive cold start, then takeover, into 120 kOhm
 xpiezo   pa   inb  piezo_source
 vsense_a pa   ina  0
 xdut     ina inb vrect vdd 0 0 en
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo rectifier
 vsense_d vrect vdd 0
 xboard   vrect 0 board
 rload    vrect 0 120k
@@ -22,7 +22,6 @@ rload    vrect 0 120k
 * en follows the rail when enabled, through its drive resistance
 ben      en_drive 0 v = {enable} * v(vdd)
 ren      en_drive en 100k
-rtrim_hi vdd trim_hi 10k
 rtrim_lo 0   trim_lo 10k
 
 .control

@@ -12,7 +12,6 @@ vrail    vrect 0 {vdd}
 vsupply  vdd   0 {vdd}
 ven      en_drive 0 {vdd}
 ren      en_drive en 100k
-rtrim_hi vdd trim_hi 10k
 rtrim_lo 0   trim_lo 10k
 
 * each terminal through the piezo's 1 MOhm: first ina high and inb at pgnd,
@@ -23,8 +22,8 @@ rterm_a  term_a ina 1meg
 rterm_b  term_b inb 1meg
 
 xdut     ina inb vrect vdd 0 0 en
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo rectifier
 
 .control
 tran 5u 8m 0 20u uic

@@ -12,15 +12,15 @@ typical: cold start from 0 V into the rated load
 xpiezo   pa   inb  piezo_source
 vsense_a pa   ina  0
 xdut     ina inb vrect vdd 0 0 en
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
-+ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo rectifier
 vsense_d vrect vdd 0
 xboard   vrect 0 board
 rload    vrect 0 60k
 
-* en and the trim pins follow the rail through their drive resistance
+* en follows the rail and the trim pins sit at ground (mid code), each
+* through its drive resistance
 ren      vdd en      100k
-rtrim_hi vdd trim_hi 10k
 rtrim_lo 0   trim_lo 10k
 
 .control

@@ -36,8 +36,9 @@ xsrcin   out      ibias vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=40
 * ============================================================================
 * Trim DAC
 * ============================================================================
-* binary units steered to the input branch (bit high, earlier turn-off) or
-* to the reference branch (bit low, later turn-off)
+* binary units steered to the input branch (earlier turn-off) or to the
+* reference branch (later turn-off). Bit 3 steers to the input branch with
+* its pin low, so a part with every pin low runs at mid code 8.
 xbit3    tail3 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=4 nf=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbit2    tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=4 nf=4
@@ -48,9 +49,9 @@ xbit0    tail0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1
 + ad=0.14 as=0.14 pd=1.58 ps=1.58
 
 * steering switches, minimum size: they carry at most 20 nA
-xsteer3a out      trim3_n tail3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+xsteer3a out      trim3   tail3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsteer3b gate_ref trim3   tail3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+xsteer3b gate_ref trim3_n tail3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsteer2a out      trim2_n tail2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -62,8 +62,9 @@ BUS_PITCH  = 500
 # ============================================================================
 # Trim steering and inverters, one slice a bit on the column grid
 # ============================================================================
-FIRST_GAP  = 23                          # gap under bit 3's out contact
+FIRST_GAP  = 23                          # gap under bit 3's left contact
 BITS       = [3, 2, 1, 0]                # left to right
+LOW_ACTIVE = {3}                         # bits that steer to out with the pin low
 
 
 class Drawing:
@@ -233,12 +234,14 @@ def gap_x(gap):
 # Trim slices: steering pair, pin inverter
 # ============================================================================
 def trim_slice(d, left, ya, bit, bus_y, links):
-    """Row A: out | trim | tail | trim_n | gate_ref. Row B, C: the inverter's nfet and pfet."""
+    """Row A: out | trim | tail | trim_n | gate_ref, with out and gate_ref
+    exchanged on a low-active bit. Row B, C: the inverter's nfet and pfet."""
     L = left
     d.box("diff", L, ya, L + 1950, ya + 420)
     d.box("poly", L + 310, ya - 130, L + 810, ya + 3390)          # trimN through rows A, B, C
     d.box("poly", L + 1140, ya - 130, L + 1640, ya + 870)         # trimN_n, contact above row A
-    for x, net in ((L + 60, "out"), (L + 890, f"tail{bit}"), (L + 1720, "gate_ref")):
+    outer = ("gate_ref", "out") if bit in LOW_ACTIVE else ("out", "gate_ref")
+    for x, net in ((L + 60, outer[0]), (L + 890, f"tail{bit}"), (L + 1720, outer[1])):
         d.cut("licon", x, ya + 125)
         d.box("li", x, ya + 40, x + CUT, ya + 380)
         d.cut("mcon", x, ya + 125)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, trim_bench
+from benches import measure, trim_bench, trim_pins
 
 PERIOD = trim_bench.PERIOD
 
@@ -131,3 +131,35 @@ def test_settle_converges_when_the_time_constant_is_off():
     rail, history = trim_bench.settle(bench, 1.5)
     assert rail == pytest.approx(1.44, abs=3e-3)
     assert len(history) <= 2 + trim_bench.SECANT_STEPS
+
+
+# ============================================================================
+# Pin decoding
+# ============================================================================
+def test_every_pin_low_is_mid_code():
+    assert trim_pins.code([0.0] * 4, 1.5) == 8
+    assert trim_pins.levels(8, 1.5) == [0.0] * 4
+
+
+def test_code_ends_keep_their_meaning():
+    # code 0 (latest) raises bit 3's pin alone, code 15 (earliest) the other three
+    assert trim_pins.levels(0, 1.8) == [1.8, 0.0, 0.0, 0.0]
+    assert trim_pins.levels(15, 1.8) == [0.0, 1.8, 1.8, 1.8]
+    assert trim_pins.levels(9, 1.8) == [0.0, 0.0, 0.0, 1.8]
+
+
+def test_levels_and_code_are_inverse():
+    for value in range(16):
+        assert trim_pins.code(trim_pins.levels(value, 1.2), 1.2) == value
+
+
+@pytest.mark.parametrize("value", [-1, 16, 8.0, True, None, "8"])
+def test_levels_rejects_bad_code(value):
+    with pytest.raises(ValueError):
+        trim_pins.levels(value, 1.5)
+
+
+@pytest.mark.parametrize("levels", [None, [0.0] * 3, [0.0, 0.0, 0.7, 0.0]])
+def test_code_rejects_bad_levels(levels):
+    with pytest.raises(ValueError):
+        trim_pins.code(levels, 1.5)
