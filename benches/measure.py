@@ -277,6 +277,37 @@ def reverse_pct(t, i, t0, t1):
     return 100.0 * reverse / forward
 
 
+def backward_charge(t, sign, currents, t0, t1):
+    """Charge, positive, carried against the forward direction of one
+    conduction branch: the part of sign times the sum of its finger
+    currents that lies below zero."""
+    if isinstance(sign, (bool, np.bool_)) or sign not in (1, -1):
+        raise ValueError(f"sign must be 1 or -1, got {sign!r}")
+    if currents is None or len(currents) == 0:
+        raise ValueError("a branch needs at least one current")
+    time, arrays = _series(t, **{f"finger {index}": values for index, values in enumerate(currents)})
+    _, reverse = charges(time, sign * np.sum(arrays, axis=0), t0, t1)
+    return reverse
+
+
+def reverse_split_pct(t, i_rect, paths, t0, t1):
+    """(sum, split): the backward charge of each conduction path as a share
+    of the forward charge at the rail pin, in percent, and their sum. A path
+    is a list of (sign, [finger currents]) branches."""
+    if not paths:
+        raise ValueError("no conduction paths given")
+    forward, _ = charges(t, i_rect, t0, t1)
+    if forward <= 0:
+        raise ValueError("no forward charge in the window")
+    split = {}
+    for name, branches in paths.items():
+        if not branches:
+            raise ValueError(f"path {name} has no branch")
+        charge = sum(backward_charge(t, sign, currents, t0, t1) for sign, currents in branches)
+        split[name] = 100.0 * charge / forward
+    return sum(split.values()), split
+
+
 def moving_average(t, values, width):
     """Mean of values over the trailing window [t - width, t] at each time
     point, as a current meter of limited bandwidth reads it. The first width

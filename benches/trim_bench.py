@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure, trim_pins  # noqa: E402
+from benches import conduction_probes, measure, trim_pins  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
 
 # ============================================================================
@@ -33,6 +33,8 @@ DRIFT_LIMIT    = 0.2e-3
 RAIL_RANGE     = (1.0, 1.9)
 RELEASE_PEAK   = 15e-6
 RELEASE_LATE   = ("clamp", "b")
+WEAK_PEAK      = 15e-6
+WEAK_RAIL      = 1.4
 TESTER_WINDOW  = 2e-6
 OPTIONS        = ".option method=gear trtol=1.75"
 
@@ -50,10 +52,10 @@ def pin(core, bit):
 # Deck
 # ============================================================================
 def held(mode):
-    return mode in ("efficiency", "offset", "release")
+    return mode in ("efficiency", "offset", "release", "unprogrammed", "weak")
 
 
-def deck(mode, header, netlist, terminal_caps=None):
+def deck(mode, header, netlist, terminal_caps=None, probes=()):
     if not held(mode):
         load = f"rload    load 0 {RATED_LOAD:g}\n"
     else:
@@ -65,7 +67,7 @@ def deck(mode, header, netlist, terminal_caps=None):
             node = f"trim_{core[0]}_{core[1]}{bit}"
             trims += f"{pin(core, bit)} {node}_drive 0 dc 0\nr{node} {node}_drive {node} 10k\n"
             ports.append(node)
-    saves = " ".join(PROBES)
+    saves = " ".join([*PROBES, *probes])
     caps = ""
     if terminal_caps:
         caps = f"cterm_a  ina 0 {terminal_caps[0]:g}\ncterm_b  inb 0 {terminal_caps[1]:g}\n"
@@ -95,12 +97,29 @@ vsense_l vrect load 0
 # ============================================================================
 # Simulation helpers
 # ============================================================================
+def probed_netlist(folder, netlist):
+    """A copy of the sign-off netlist with an ammeter on every conduction
+    device, and the conduction paths that they make."""
+    text, paths = conduction_probes.probe_netlist(Path(netlist).read_text(), ROOT / "cells",
+                                                  (ROOT / "cells" / "rectifier.spice").read_text())
+    path = folder / "probed_cells.spice"
+    path.write_text(text)
+    return path, paths
+
+
 class Bench:
     def __init__(self, mode, folder, terminal_caps=None):
         self.mode = mode
         self.session = Session(echo=False)
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        self.paths = {}
+        # the offset readings need no split, and the ammeters would only
+        # add vectors to its twenty seeds
+        if mode != "offset":
+            netlist, self.paths = probed_netlist(folder, netlist)
         path = folder / f"{mode}.sp"
-        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], terminal_caps))
+        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], netlist, terminal_caps,
+                             conduction_probes.vectors(self.paths)))
         self.session.source(path)
 
     def set_codes(self, codes, rail):
@@ -136,8 +155,8 @@ class Bench:
         self.session.command("destroy all")
         stop = cycles * PERIOD
         self.session.run(f"tran {PERIOD / 400:g} {stop:g} 0 5u uic")
-        data = {name: self.session.vector(name) for name in ["time", *PROBES]}
-        return data
+        names = ["time", *PROBES, *conduction_probes.vectors(self.paths)]
+        return {name: self.session.vector(name) for name in names}
 
 
 # ============================================================================
@@ -207,9 +226,12 @@ def settle(bench, start):
 # ============================================================================
 # Measurement
 # ============================================================================
-def measurement(bench, codes, temp, rail, settled=False):
+def measurement(bench, codes, temp, rail, settled=False, pins_as_set=False, energy=True):
+    """Figures of the last whole cycles. pins_as_set leaves the trim pins at
+    the deck's levels, and energy=False skips the efficiency."""
     bench.set_condition(temp, rail)
-    bench.set_codes(codes, rail)
+    if not pins_as_set:
+        bench.set_codes(codes, rail)
     history = []
     if settled:
         rail, history = settle(bench, rail)
@@ -222,9 +244,15 @@ def measurement(bench, codes, temp, rail, settled=False):
 
     # input terminals carry one current, into ina and out of inb
     terminal = data["i(vsense_a)"]
-    efficiency = measure.efficiency_pct(time, data["v(ina)"], data["v(inb)"], terminal, -terminal,
-                                        data["v(vrect)"], data["i(vsense_l)"], RAIL_CAP, start, stop)
-    reverse = measure.reverse_pct(time, data["i(vsense_r)"], start, stop)
+    figures = {}
+    if energy:
+        figures["efficiency_pct"] = measure.efficiency_pct(time, data["v(ina)"], data["v(inb)"], terminal, -terminal,
+                                                           data["v(vrect)"], data["i(vsense_l)"], RAIL_CAP, start, stop)
+    if not bench.paths:
+        raise ValueError("the bench has no conduction paths to split the reverse charge")
+    paths = {name: [(sign, [data[vector] for vector in vectors]) for sign, vectors in branches]
+             for name, branches in bench.paths.items()}
+    reverse, split = measure.reverse_split_pct(time, data["i(vsense_r)"], paths, start, stop)
 
     # gate edges in cycles that start a quarter period before the window,
     # where no switch changes state
@@ -235,8 +263,10 @@ def measurement(bench, codes, temp, rail, settled=False):
     overshoot = float(max(data["v(ina)"][inside].max(), data["v(inb)"][inside].max())) - rail_mean
     means = [float(np.mean(data["v(vrect)"][(time >= low) & (time <= high)])) for low, high in windows]
     return {
-        "efficiency_pct": efficiency,
+        **figures,
         "reverse_pct": reverse,
+        **{f"reverse_{name}_pct": share for name, share in split.items()},
+        "reverse_pin_pct": measure.reverse_pct(time, data["i(vsense_r)"], start, stop),
         "edges_max": max(counts),
         "edges_min": min(counts),
         "vrect_v": rail_mean,
@@ -272,20 +302,28 @@ def release(data, windows):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("rated", "efficiency", "fixed", "release"))
-    parser.add_argument("--code", type=int, choices=range(16), help="fixed: one code on every comparator, no trim")
+    parser.add_argument("mode", choices=("rated", "efficiency", "fixed", "release", "unprogrammed", "weak"))
+    parser.add_argument("--code", type=int, choices=range(16), help="fixed, weak: one code on every comparator, no trim")
     parser.add_argument("--terminal-caps", type=float, nargs=2, metavar=("INA", "INB"), help="extra capacitance to ground on each terminal")
     arguments = parser.parse_args()
     mode = arguments.mode
-    if (mode == "fixed") != (arguments.code is not None):
-        parser.error("--code goes with mode fixed, and only with it")
+    if (mode in ("fixed", "weak")) != (arguments.code is not None):
+        parser.error("--code goes with modes fixed and weak, and only with them")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     rail = float(os.environ["SIGNOFF_VDD"]) if mode in ("efficiency", "release") else TRIM_RAIL
+    weak = mode in ("unprogrammed", "weak")
+    if weak:
+        rail = WEAK_RAIL
 
     try:
         bench = Bench(mode, folder, arguments.terminal_caps)
         if mode == "fixed":
+            codes, history = {core: arguments.code for core in CORES}, []
+        elif mode == "unprogrammed":
+            # the deck's pins stay low, and the code printed is their decode
+            codes, history = {core: trim_pins.code([0.0] * len(trim_pins.BITS), rail) for core in CORES}, []
+        elif mode == "weak":
             codes, history = {core: arguments.code for core in CORES}, []
         elif mode == "release":
             # a weak source keeps the late clamp's reverse drop under its
@@ -294,7 +332,10 @@ def main():
             bench.set_piezo(RELEASE_PEAK)
         else:
             codes, history = trim(bench)
-        figures, settling, data = measurement(bench, codes, temp, rail, settled=mode == "rated")
+        if weak:
+            bench.set_piezo(WEAK_PEAK)
+        figures, settling, data = measurement(bench, codes, temp, rail, settled=mode == "rated",
+                                              pins_as_set=mode == "unprogrammed", energy=not weak)
         if mode == "release":
             windows = measure.whole_cycles(data["time"][-1], PERIOD, MEASURE_CYCLES)
             held_cycles, lag = release(data, windows)

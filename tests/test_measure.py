@@ -235,6 +235,103 @@ def test_reverse_pct_rejects_no_forward_charge():
 
 
 # ============================================================================
+# Reverse charge by conduction path
+# ============================================================================
+LEAK_A  = 0.3e-6
+PULSE_A = 2e-6
+PULSE_S = 40e-6
+
+
+def bridge_currents(t):
+    """Forward a conducts in the first half cycle and forward b in the
+    second. Forward a leaks LEAK_A back from the rail for the middle
+    0.4 period of forward b's conduction, and clamp b carries a backward
+    pulse after its half cycle."""
+    phase = np.mod(t, PERIOD)
+    first = phase < PERIOD / 2
+    half = IP * np.abs(np.sin(OMEGA * phase))
+    leak = (phase >= 0.55 * PERIOD) & (phase < 0.95 * PERIOD)
+    forward_a = np.where(first, half, np.where(leak, -LEAK_A, 0.0))
+    forward_b = np.where(first, 0.0, half)
+    clamp_b = np.where(first, -half, 0.0)
+    pulse = (phase >= PERIOD / 2) & (phase < PERIOD / 2 + PULSE_S)
+    clamp_b = np.where(pulse, PULSE_A, clamp_b)
+    return forward_a, forward_b, clamp_b
+
+
+def bridge_grid():
+    marks = [PERIOD, 1.5 * PERIOD, 1.5 * PERIOD + PULSE_S, 1.55 * PERIOD, 1.95 * PERIOD]
+    return grid(2 * PERIOD, 40000, seed=6, breakpoints=marks)
+
+
+def test_leak_under_the_other_forward_current_is_counted():
+    t = bridge_grid()
+    forward_a, forward_b, clamp_b = bridge_currents(t)
+    rail = forward_a + forward_b
+    # the pin nets the leak against forward b and never goes negative
+    assert measure.charges(t, rail, PERIOD, 2 * PERIOD)[1] == 0.0
+    paths = {"forward_a": [(1, [forward_a])], "forward_b": [(1, [forward_b])]}
+    total, split = measure.reverse_split_pct(t, rail, paths, PERIOD, 2 * PERIOD)
+    forward = 2 * IP * PERIOD / math.pi - LEAK_A * 0.4 * PERIOD
+    assert split["forward_a"] == pytest.approx(100 * LEAK_A * 0.4 * PERIOD / forward, rel=1e-3)
+    assert split["forward_b"] == 0.0
+    assert total == pytest.approx(split["forward_a"])
+
+
+def test_backward_pulse_of_a_clamp_gives_its_charge():
+    # a clamp's forward current leaves the device into the terminal, so its
+    # own half cycle counts nothing and the pulse into it counts in full
+    t = bridge_grid()
+    _, _, clamp_b = bridge_currents(t)
+    charge = measure.backward_charge(t, -1, [clamp_b], PERIOD, 2 * PERIOD)
+    assert charge == pytest.approx(PULSE_A * PULSE_S, rel=1e-3)
+    assert measure.backward_charge(t, 1, [clamp_b], PERIOD, 2 * PERIOD) == pytest.approx(IP * PERIOD / math.pi, rel=1e-3)
+
+
+def test_fingers_of_one_switch_are_summed_before_the_sign():
+    # one finger 3 uA forward and the other 1 uA back: the switch conducts 2 uA
+    t = np.linspace(0.0, 1e-3, 101)
+    charge = measure.backward_charge(t, 1, [np.full_like(t, 3e-6), np.full_like(t, -1e-6)], 0.0, 1e-3)
+    assert charge == 0.0
+    charge = measure.backward_charge(t, 1, [np.full_like(t, 1e-6), np.full_like(t, -3e-6)], 0.0, 1e-3)
+    assert charge == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_split_sums_unequal_paths_in_either_order(order):
+    t = np.linspace(0.0, 1e-3, 101)
+    rail = np.full_like(t, 10e-6)
+    values = {"small": [(1, [np.full_like(t, -0.1e-6)])], "large": [(-1, [np.full_like(t, 0.4e-6)])]}
+    total, split = measure.reverse_split_pct(t, rail, {name: values[name] for name in order}, 0.0, 1e-3)
+    assert split["small"] == pytest.approx(1.0)
+    assert split["large"] == pytest.approx(4.0)
+    assert total == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("case", ["no paths", "empty path", "no finger", "sign 2", "sign bool",
+                                  "missing current", "short current", "nan current", "no forward"])
+def test_reverse_split_rejects_bad_input(case):
+    t = np.linspace(0.0, 1e-3, 101)
+    rail = np.full_like(t, 10e-6)
+    current = np.full_like(t, -1e-7)
+    paths = {
+        "no paths": {},
+        "empty path": {"forward_a": []},
+        "no finger": {"forward_a": [(1, [])]},
+        "sign 2": {"forward_a": [(2, [current])]},
+        "sign bool": {"forward_a": [(True, [current])]},
+        "missing current": {"forward_a": [(1, [None])]},
+        "short current": {"forward_a": [(1, [current[:-1]])]},
+        "nan current": {"forward_a": [(1, [np.where(t > 5e-4, np.nan, current)])]},
+        "no forward": {"forward_a": [(1, [current])]},
+    }[case]
+    if case == "no forward":
+        rail = -rail
+    with pytest.raises(ValueError):
+        measure.reverse_split_pct(t, rail, paths, 0.0, 1e-3)
+
+
+# ============================================================================
 # Trim decision
 # ============================================================================
 def notch(t, center, depth, width=10e-6):

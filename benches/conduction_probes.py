@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# conduction_probes.py    Ammeters on the conduction devices of a netlist
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+# ============================================================================
+# Conduction paths
+# ============================================================================
+# A conduction device is a MOS whose channel joins a terminal net to the rail
+# or to pgnd. Forward current flows from the terminal into a device on the
+# rail and out of a device on pgnd. A path is one instance of the top.
+CELLS = {
+    "forward_core":     {"terminals": ("in",), "gate": "gate"},
+    "clamp_core":       {"terminals": ("in",), "gate": "gate"},
+    "coldstart_bridge": {"terminals": ("ina", "inb"), "gate": None},
+}
+SUPPLY_SIGN = {"vrect": 1, "pgnd": -1}
+PATHS = {"xforward_a": "forward_a", "xforward_b": "forward_b", "xclamp_a": "clamp_a",
+         "xclamp_b": "clamp_b", "xcold": "bridge"}
+WIDTH_TOLERANCE = 0.01
+PROBE = "vprobe_"
+
+
+class ProbeError(ValueError):
+    pass
+
+
+# ============================================================================
+# Netlist reading
+# ============================================================================
+def _logical_lines(text):
+    """Lines with their continuations joined, each with the index of its first physical line."""
+    joined = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+") and joined:
+            joined[-1][1] += " " + line[1:].strip()
+        else:
+            joined.append([index, line])
+    return joined
+
+
+def _device(line):
+    """(name, nodes, model, params) of a four-terminal X or M line, else None."""
+    tokens = line.split()
+    if not tokens or tokens[0][0].lower() not in "xm":
+        return None
+    positional = [token for token in tokens[1:] if "=" not in token]
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            params[key.lower()] = value
+    if len(positional) != 5 or "fet" not in positional[4].lower():
+        return None
+    return tokens[0], [node.lower() for node in positional[:4]], positional[4].lower(), params
+
+
+def _number(device, params, key):
+    if key not in params:
+        raise ProbeError(f"{device}: no {key}")
+    try:
+        return float(params[key])
+    except ValueError:
+        raise ProbeError(f"{device}: {key}={params[key]} is not a plain number") from None
+
+
+def conduction_devices(text, cell):
+    """Conduction devices of a cell in a netlist: (logical line index, name,
+    terminal position, terminal, supply, model, w, l)."""
+    if cell not in CELLS:
+        raise ProbeError(f"{cell}: not a cell with conduction paths")
+    rule = CELLS[cell]
+    found = []
+    inside = False
+    seen = False
+    for number, (_, line) in enumerate(_logical_lines(text)):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            if len(words) > 1 and words[1].lower() == cell:
+                if seen:
+                    raise ProbeError(f"{cell}: defined twice")
+                inside = seen = True
+            continue
+        if words[:1] and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        device = _device(line)
+        if device is None:
+            continue
+        name, (drain, gate, source, _), model, params = device
+        for position, terminal, other in ((0, drain, source), (2, source, drain)):
+            if terminal in rule["terminals"] and other in SUPPLY_SIGN:
+                if rule["gate"] is not None and gate != rule["gate"]:
+                    continue
+                width = _number(name, params, "w")
+                length = _number(name, params, "l")
+                found.append((number, name, position, terminal, other, model, width, length))
+    if not seen:
+        raise ProbeError(f"{cell}: no subcircuit in the netlist")
+    return found
+
+
+def _groups(devices, cell):
+    """Total width and the lengths of each (terminal, supply, model) group."""
+    groups = {}
+    for _, name, _, terminal, supply, model, width, length in devices:
+        total, lengths = groups.get((terminal, supply, model), (0.0, set()))
+        groups[(terminal, supply, model)] = (total + width, lengths | {round(length, 6)})
+    if not groups:
+        raise ProbeError(f"{cell}: no conduction device")
+    return groups
+
+
+def check_against_schematic(devices, schematic_devices, cell):
+    """The netlist must hold the schematic's conduction devices: the same
+    groups, the same lengths and the same total width within 1 %."""
+    netlist = _groups(devices, cell)
+    schematic = _groups(schematic_devices, cell)
+    if set(netlist) != set(schematic):
+        raise ProbeError(f"{cell}: conduction devices {sorted(netlist)} in the netlist, "
+                         f"{sorted(schematic)} in the schematic")
+    for key, (width, lengths) in schematic.items():
+        found, found_lengths = netlist[key]
+        if abs(found - width) > WIDTH_TOLERANCE * width:
+            raise ProbeError(f"{cell}: {key} has W {found:g} um in the netlist, {width:g} um in the schematic")
+        if found_lengths != lengths:
+            raise ProbeError(f"{cell}: {key} has L {sorted(found_lengths)} in the netlist, {sorted(lengths)} in the schematic")
+
+
+# ============================================================================
+# Probed copy
+# ============================================================================
+def top_instances(top_text):
+    """Instance name to cell of every conduction cell placed in the top."""
+    placed = {}
+    for _, line in _logical_lines(top_text):
+        tokens = line.split()
+        if tokens and tokens[0][0].lower() == "x" and tokens[-1].lower() in CELLS:
+            placed[tokens[0].lower()] = tokens[-1].lower()
+    if set(placed) != set(PATHS):
+        raise ProbeError(f"top places {sorted(placed)}, expected {sorted(PATHS)}")
+    return placed
+
+
+def probe_netlist(text, cells_folder, top_text, dut="xdut"):
+    """The netlist with a 0 V source between each conduction device and its
+    terminal net, and the paths: name to a list of (sign, [current vectors])
+    branches, one a (terminal, supply) pair of the instance."""
+    cells_folder = Path(cells_folder)
+    lines = _logical_lines(text)
+    inserts = {}
+    branches_of_cell = {}
+    for cell in CELLS:
+        devices = conduction_devices(text, cell)
+        schematic = cells_folder / f"{cell}.spice"
+        if not schematic.is_file():
+            raise ProbeError(f"{schematic}: no such file")
+        check_against_schematic(devices, conduction_devices(schematic.read_text(), cell), cell)
+        branches = {}
+        for number, name, position, terminal, supply, *_ in devices:
+            tokens = lines[number][1].split()
+            node_index = 1 + position
+            if tokens[node_index].lower() != terminal:
+                raise ProbeError(f"{cell}: {name} does not list {terminal} where expected")
+            probe = f"{PROBE}{name.lower()}"
+            tokens[node_index] = f"{terminal}__{probe}"
+            lines[number][1] = " ".join(tokens)
+            inserts[number] = f"{probe} {terminal} {terminal}__{probe} 0"
+            branches.setdefault((terminal, supply), []).append(probe)
+        branches_of_cell[cell] = branches
+
+    out = []
+    for number, (_, line) in enumerate(lines):
+        out.append(line)
+        if number in inserts:
+            out.append(inserts[number])
+
+    paths = {}
+    for instance, cell in top_instances(top_text).items():
+        paths[PATHS[instance]] = [
+            (SUPPLY_SIGN[supply], [f"i(v.{dut}.{instance}.{probe})" for probe in probes])
+            for (terminal, supply), probes in sorted(branches_of_cell[cell].items())]
+    return "\n".join(out) + "\n", paths
+
+
+def vectors(paths):
+    return [vector for branches in paths.values() for _, names in branches for vector in names]
+
