@@ -88,6 +88,21 @@ def test_decks_hold_sixteen_trim_pins_and_the_right_load():
     assert "vhold" in held and "rload" not in held
 
 
+def test_unprogrammed_deck_holds_every_pin_low_and_the_rail():
+    text = trim_bench.deck("unprogrammed", "header.spice", "cells.spice")
+    pins = [line for line in text.splitlines() if line.startswith("vtrim_")]
+    assert len(pins) == 16 and all(line.endswith(" dc 0") for line in pins)
+    assert "vhold" in text and "rload" not in text
+
+
+def test_deck_saves_the_ammeters():
+    probes = ["i(v.xdut.xforward_a.vprobe_x112)", "i(v.xdut.xcold.vprobe_xgnda)"]
+    text = trim_bench.deck("efficiency", "header.spice", "probed.spice", probes=probes)
+    save = [line for line in text.splitlines() if line.startswith(".save")][0]
+    assert all(probe in save.split() for probe in probes)
+    assert ".include probed.spice" in text
+
+
 def test_deck_adds_terminal_capacitances_only_when_asked():
     plain = trim_bench.deck("fixed", "header.spice", "cells.spice")
     loaded = trim_bench.deck("fixed", "header.spice", "cells.spice", (10e-12, 12e-12))
