@@ -86,10 +86,12 @@ xtinv0p  trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 * ============================================================================
 * Power switch
 * ============================================================================
-* W 7 um keeps on-resistance at or above 400 ohm at ff, 1.8 V, 70 C
-* (about 610 ohm at tt, 1.5 V; 1.27 kohm at ss, 1.2 V, 0 C). Its n-well is
-* the rail, apart from the comparator's well on vdd.
-xpower   in gate vrect vrect sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2
-+ ad=1.02 as=2.03 pd=7.58 ps=15.16
+* W 8 um keeps on-resistance at or above 400 ohm at ff, 1.8 V, 70 C
+* (about 450 ohm; 650 ohm at tt, 1.5 V; 1.46 kohm at ss, 1.2 V, 0 C).
+* L 0.18 um, because at L 0.15 um the open switch leaks 50 to 110 nA back
+* from the rail at ff, 70 C, against under 1 nA here. Its n-well is the
+* rail, apart from the comparator's well on vdd.
+xpower   in gate vrect vrect sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2
++ ad=1.24 as=2.36 pd=8.62 ps=17.18
 
 .ends forward_core

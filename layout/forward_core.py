@@ -357,42 +357,47 @@ def quad(d, xq, yq, local_y):
 
 
 # ============================================================================
-# Power switch: W 7 / L 0.15 in two fingers, drain in the middle
+# Power switch: W 8 / L 0.18 in two fingers, drain in the middle
 # ============================================================================
+FINGER_W = 4000
+GATE_L   = 180
+
+
 def power_switch(d, x0, y0, in_bus_y):
     """xpower with its n-tap ring (vrect) in its own well and a p-tap ring (vss) around."""
     def b(layer, a, c, e, f):
         d.box(layer, x0 + a, y0 + c, x0 + e, y0 + f)
 
-    b("diff", 0, 0, 3500, 1260)
-    b("psdm", -IMPLANT, -IMPLANT, 3500 + IMPLANT, 1260 + IMPLANT)
-    b("poly", -130, 310, 4000, 460)
-    b("poly", -130, 800, 4000, 950)
-    b("poly", 3660, 310, 4000, 950)
+    w = FINGER_W
+    b("diff", 0, 0, w, 1260)
+    b("psdm", -IMPLANT, -IMPLANT, w + IMPLANT, 1260 + IMPLANT)
+    b("poly", -130, 295, w + 500, 295 + GATE_L)
+    b("poly", -130, 965 - GATE_L, w + 500, 965)
+    b("poly", w + 160, 295, w + 500, 965)
     for y in (60, 545, 1030):
-        for x in range(135, 3366, 340):
+        for x in range(135, w - 134, 340):
             d.cut("licon", x0 + x, y0 + y)
-        b("li", 55, y, 3445, y + CUT)
-        for x in range(225, 3276, 360):
+        b("li", 55, y, w - 55, y + CUT)
+        for x in range(225, w - 224, 360):
             d.cut("mcon", x0 + x, y0 + y)
-    b("m1", -665, 30, 3335, 260)              # source, to the ring
-    b("m1", -665, 1000, 3335, 1230)           # source, to the ring
-    b("m1", 165, 500, 3335, 760)              # drain, in
-    for x in (600, 1750, 2900):
+    b("m1", -665, 30, w - 165, 260)           # source, to the ring
+    b("m1", -665, 1000, w - 165, 1230)        # source, to the ring
+    b("m1", 165, 500, w - 165, 760)           # drain, in
+    for x in (600, w // 2, w - 600):
         b("via", x - 75, 555, x + 75, 705)
-    b("m2", -2150, 500, 3335, 760)
+    b("m2", -2150, 500, w - 165, 760)
     b("m2", -2150, in_bus_y - y0 - 160, -1890, 760)
     # gate: contact on the bar, up to metal2 and out to the right edge
-    poly_contact(d, x0 + 3745, y0 + 545)
-    d.cut("mcon", x0 + 3745, y0 + 545)
-    b("m1", 3670, 470, 3990, 790)
-    b("via", 3755, 555, 3905, 705)
-    b("m2", 3670, 470, 5600, 790)
-    d.label("m2", "gate", x0 + 5300, y0 + 630)
-    ring(d, x0 - 400, y0 - 400, x0 + 4300, y0 + 1660, "n")
+    poly_contact(d, x0 + w + 245, y0 + 545)
+    d.cut("mcon", x0 + w + 245, y0 + 545)
+    b("m1", w + 170, 470, w + 490, 790)
+    b("via", w + 255, 555, w + 405, 705)
+    b("m2", w + 170, 470, w + 2100, 790)
+    d.label("m2", "gate", x0 + w + 1800, y0 + 630)
+    ring(d, x0 - 400, y0 - 400, x0 + w + 800, y0 + 1660, "n")
     d.label("m1", "vrect", x0 + 2000, y0 + 1865)
-    b("nwell", -990, -990, 4890, 2250)
-    ring(d, x0 - 1290, y0 - 1290, x0 + 5190, y0 + 2550, "p")
+    b("nwell", -990, -990, w + 1390, 2250)
+    ring(d, x0 - 1290, y0 - 1290, x0 + w + 1690, y0 + 2550, "p")
 
 
 # ============================================================================

@@ -8,8 +8,16 @@ import pytest
 from benches import conduction_probes as cp
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-TOP = (CELLS / "rectifier.spice").read_text()
+TOP = (ROOT / "cells" / "rectifier.spice").read_text()
+
+# a schematic switch of two fingers, with its junctions on a continuation
+SCHEMATIC_CORE = """.subckt forward_core in vrect vdd vss ibias trim3 trim2 trim1 trim0 out gate
+xinput   out      gate_ref in  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpower   in gate vrect vrect sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2
++ ad=1.02 as=2.03 pd=7.58 ps=15.16
+.ends forward_core
+"""
 
 # the two fingers of the drawn switch as Magic writes them, one reversed
 EXTRACTED_CORE = """.subckt forward_core in vrect vdd vss ibias trim3 trim2 trim1 trim0 out gate
@@ -22,15 +30,24 @@ Cw0 gate in 1.6583e-16
 
 
 def schematic(cell):
-    return (CELLS / f"{cell}.spice").read_text()
+    if cell == "forward_core":
+        return SCHEMATIC_CORE
+    return (ROOT / "cells" / f"{cell}.spice").read_text()
+
+
+@pytest.fixture
+def cells(tmp_path):
+    for cell in cp.CELLS:
+        (tmp_path / f"{cell}.spice").write_text(schematic(cell))
+    return tmp_path
 
 
 def netlist(core=EXTRACTED_CORE):
     return "\n".join([core, schematic("clamp_core"), schematic("coldstart_bridge")])
 
 
-def test_fingers_are_found_on_the_terminal_side():
-    text, paths = cp.probe_netlist(netlist(), CELLS, TOP)
+def test_fingers_are_found_on_the_terminal_side(cells):
+    text, paths = cp.probe_netlist(netlist(), cells, TOP)
     lines = text.splitlines()
     assert "X112 in__vprobe_x112 gate vrect vrect sky130_fd_pr__pfet_01v8 ad=0.595 pd=3.84 as=1.085 ps=7.62 w=3.5 l=0.15" in lines
     assert "X115 vrect gate in__vprobe_x115 vrect sky130_fd_pr__pfet_01v8 ad=1.085 pd=7.62 as=0.595 ps=3.84 w=3.5 l=0.15" in lines
@@ -39,8 +56,8 @@ def test_fingers_are_found_on_the_terminal_side():
     assert paths["forward_a"] == [(1, ["i(v.xdut.xforward_a.vprobe_x112)", "i(v.xdut.xforward_a.vprobe_x115)"])]
 
 
-def test_clamp_and_bridge_signs():
-    _, paths = cp.probe_netlist(netlist(), CELLS, TOP)
+def test_clamp_and_bridge_signs(cells):
+    _, paths = cp.probe_netlist(netlist(), cells, TOP)
     assert paths["clamp_b"] == [(-1, ["i(v.xdut.xclamp_b.vprobe_xpower)"])]
     assert sorted(paths["bridge"]) == [
         (-1, ["i(v.xdut.xcold.vprobe_xgnda)"]), (-1, ["i(v.xdut.xcold.vprobe_xgndb)"]),
@@ -48,8 +65,8 @@ def test_clamp_and_bridge_signs():
     assert set(paths) == {"forward_a", "forward_b", "clamp_a", "clamp_b", "bridge"}
 
 
-def test_schematic_netlist_with_continuations():
-    text, paths = cp.probe_netlist(netlist(schematic("forward_core")), CELLS, TOP)
+def test_schematic_netlist_with_continuations(cells):
+    text, paths = cp.probe_netlist(netlist(SCHEMATIC_CORE), cells, TOP)
     assert paths["forward_b"] == [(1, ["i(v.xdut.xforward_b.vprobe_xpower)"])]
     probed = [line for line in text.splitlines() if line.startswith("xpower in__vprobe_xpower gate vrect")]
     assert len(probed) == 1 and "ps=15.16" in probed[0]
@@ -64,17 +81,24 @@ def test_schematic_netlist_with_continuations():
     (EXTRACTED_CORE.replace(".subckt forward_core", ".subckt other_core"), "no core"),
     (EXTRACTED_CORE + EXTRACTED_CORE, "a core twice"),
 ])
-def test_netlist_that_does_not_hold_the_switch_fails(core, reason):
+def test_netlist_that_does_not_hold_the_switch_fails(cells, core, reason):
     with pytest.raises(cp.ProbeError):
-        cp.probe_netlist(netlist(core), CELLS, TOP)
+        cp.probe_netlist(netlist(core), cells, TOP)
 
 
-def test_top_without_the_bridge_fails():
+def test_top_without_the_bridge_fails(cells):
     top = "\n".join(line for line in TOP.splitlines() if not line.startswith("xcold"))
     with pytest.raises(cp.ProbeError):
-        cp.probe_netlist(netlist(), CELLS, top)
+        cp.probe_netlist(netlist(), cells, top)
 
 
-def test_missing_schematic_fails(tmp_path):
+def test_missing_schematic_fails(cells):
+    (cells / "clamp_core.spice").unlink()
     with pytest.raises(cp.ProbeError):
-        cp.probe_netlist(netlist(), tmp_path, TOP)
+        cp.probe_netlist(netlist(), cells, TOP)
+
+
+def test_live_schematic_holds_one_switch():
+    # the committed schematic holds exactly one forward switch
+    devices = cp.conduction_devices((ROOT / "cells" / "forward_core.spice").read_text(), "forward_core")
+    assert [(device[3], device[4], device[5]) for device in devices] == [("in", "vrect", "sky130_fd_pr__pfet_01v8")]
