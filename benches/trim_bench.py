@@ -318,13 +318,11 @@ def main():
 
     try:
         bench = Bench(mode, folder, arguments.terminal_caps)
-        if mode == "fixed":
+        if mode in ("fixed", "weak"):
             codes, history = {core: arguments.code for core in CORES}, []
         elif mode == "unprogrammed":
             # the deck's pins stay low, and the code printed is their decode
             codes, history = {core: trim_pins.code([0.0] * len(trim_pins.BITS), rail) for core in CORES}, []
-        elif mode == "weak":
-            codes, history = {core: arguments.code for core in CORES}, []
         elif mode == "release":
             # a weak source keeps the late clamp's reverse drop under its
             # own threshold, so only its partner or its twin can open it
@@ -332,6 +330,8 @@ def main():
             bench.set_piezo(RELEASE_PEAK)
         else:
             codes, history = trim(bench)
+        # the weak modes judge gate edges alone, and a locked pair can leave
+        # no net input energy to divide by
         if weak:
             bench.set_piezo(WEAK_PEAK)
         figures, settling, data = measurement(bench, codes, temp, rail, settled=mode == "rated",
