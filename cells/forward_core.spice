@@ -35,8 +35,9 @@ xsinkin  out      ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=40
 * ============================================================================
 * Trim DAC
 * ============================================================================
-* binary units steered to the input branch (bit high, earlier turn-off) or
-* to the reference branch (bit low, later turn-off)
+* binary units steered to the input branch (earlier turn-off) or to the
+* reference branch (later turn-off). Bit 3 steers to the input branch with
+* its pin low, so a part with every pin low runs at mid code 8.
 xbit3    tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4   l=4 nf=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbit2    tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2   l=4 nf=4
@@ -47,9 +48,9 @@ xbit0    tail0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * steering switches, minimum size: they carry at most 20 nA
-xsteer3a out      trim3   tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xsteer3a out      trim3_n tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsteer3b gate_ref trim3_n tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xsteer3b gate_ref trim3   tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsteer2a out      trim2   tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -85,10 +86,12 @@ xtinv0p  trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 * ============================================================================
 * Power switch
 * ============================================================================
-* W 7 um keeps on-resistance at or above 400 ohm at ff, 1.8 V, 70 C
-* (about 610 ohm at tt, 1.5 V; 1.27 kohm at ss, 1.2 V, 0 C). Its n-well is
-* the rail, apart from the comparator's well on vdd.
-xpower   in gate vrect vrect sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2
-+ ad=1.02 as=2.03 pd=7.58 ps=15.16
+* W 8 um keeps on-resistance at or above 400 ohm at ff, 1.8 V, 70 C
+* (about 450 ohm; 650 ohm at tt, 1.5 V; 1.46 kohm at ss, 1.2 V, 0 C).
+* L 0.18 um, because at L 0.15 um the open switch leaks 50 to 110 nA back
+* from the rail at ff, 70 C, against under 1 nA here. Its n-well is the
+* rail, apart from the comparator's well on vdd.
+xpower   in gate vrect vrect sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2
++ ad=1.24 as=2.36 pd=8.62 ps=17.18
 
 .ends forward_core

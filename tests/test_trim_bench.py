@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, trim_bench
+from benches import measure, trim_bench, trim_pins
 
 PERIOD = trim_bench.PERIOD
 
@@ -88,6 +88,21 @@ def test_decks_hold_sixteen_trim_pins_and_the_right_load():
     assert "vhold" in held and "rload" not in held
 
 
+def test_unprogrammed_deck_holds_every_pin_low_and_the_rail():
+    text = trim_bench.deck("unprogrammed", "header.spice", "cells.spice")
+    pins = [line for line in text.splitlines() if line.startswith("vtrim_")]
+    assert len(pins) == 16 and all(line.endswith(" dc 0") for line in pins)
+    assert "vhold" in text and "rload" not in text
+
+
+def test_deck_saves_the_ammeters():
+    probes = ["i(v.xdut.xforward_a.vprobe_x112)", "i(v.xdut.xcold.vprobe_xgnda)"]
+    text = trim_bench.deck("efficiency", "header.spice", "probed.spice", probes=probes)
+    save = [line for line in text.splitlines() if line.startswith(".save")][0]
+    assert all(probe in save.split() for probe in probes)
+    assert ".include probed.spice" in text
+
+
 def test_deck_adds_terminal_capacitances_only_when_asked():
     plain = trim_bench.deck("fixed", "header.spice", "cells.spice")
     loaded = trim_bench.deck("fixed", "header.spice", "cells.spice", (10e-12, 12e-12))
@@ -131,3 +146,35 @@ def test_settle_converges_when_the_time_constant_is_off():
     rail, history = trim_bench.settle(bench, 1.5)
     assert rail == pytest.approx(1.44, abs=3e-3)
     assert len(history) <= 2 + trim_bench.SECANT_STEPS
+
+
+# ============================================================================
+# Pin decoding
+# ============================================================================
+def test_every_pin_low_is_mid_code():
+    assert trim_pins.code([0.0] * 4, 1.5) == 8
+    assert trim_pins.levels(8, 1.5) == [0.0] * 4
+
+
+def test_code_ends_keep_their_meaning():
+    # code 0 (latest) raises bit 3's pin alone, code 15 (earliest) the other three
+    assert trim_pins.levels(0, 1.8) == [1.8, 0.0, 0.0, 0.0]
+    assert trim_pins.levels(15, 1.8) == [0.0, 1.8, 1.8, 1.8]
+    assert trim_pins.levels(9, 1.8) == [0.0, 0.0, 0.0, 1.8]
+
+
+def test_levels_and_code_are_inverse():
+    for value in range(16):
+        assert trim_pins.code(trim_pins.levels(value, 1.2), 1.2) == value
+
+
+@pytest.mark.parametrize("value", [-1, 16, 8.0, True, None, "8"])
+def test_levels_rejects_bad_code(value):
+    with pytest.raises(ValueError):
+        trim_pins.levels(value, 1.5)
+
+
+@pytest.mark.parametrize("levels", [None, [0.0] * 3, [0.0, 0.0, 0.7, 0.0]])
+def test_code_rejects_bad_levels(levels):
+    with pytest.raises(ValueError):
+        trim_pins.code(levels, 1.5)
