@@ -15,7 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure, tester, trim_pins  # noqa: E402
+from benches import core_fixture, measure, tester, trim_pins  # noqa: E402
+from benches.core_fixture import crossings, line_before  # noqa: E402
 from benches.measure import _array, _clip, _scalar, _series, _trapezoid, _window  # noqa: E402
 from benches.ngspice_session import Session, SimulationError, VectorError  # noqa: E402
 from benches.trim_bench import OPTIONS  # noqa: E402
@@ -80,7 +81,6 @@ ARM_WIDTH      = 2e-6
 ON_WIDTH       = 2e-6
 OFF_WIDTH      = 30e-6
 EDGE_GUARD     = 0.2e-6
-FIT_POINTS     = 201
 REST_TOLERANCE = 0.02
 
 # quiescent current
@@ -126,18 +126,6 @@ def rail_index(rail):
 # ============================================================================
 # Readings
 # ============================================================================
-def crossings(t, v, level, direction):
-    """Times at which v passes level, rising (direction +1) or falling (-1)."""
-    time, (voltage,) = _series(t, v=v)
-    level = _scalar("level", level)
-    if direction not in (1, -1):
-        raise ValueError(f"direction must be +1 or -1, got {direction!r}")
-    offset = direction * (voltage - level)
-    index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
-    fraction = offset[index] / (offset[index] - offset[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def ramp_threshold(t, sensed, out, level, out_direction, after):
     """sensed at the first passage of out through level in out_direction
     after the time given."""
@@ -149,30 +137,6 @@ def ramp_threshold(t, sensed, out, level, out_direction, after):
         edge = "rise" if out_direction == 1 else "fall"
         raise ValueError(f"out does not {edge} through {level:g} V after {after:g} s")
     return float(np.interp(moments[0], time, sense))
-
-
-def line_before(t, v, moment, width, keep=None):
-    """(slope, value at moment) of a straight line fitted to v over the
-    width that ends at moment, from the samples that keep marks. v is
-    resampled evenly in time, so the dense time points of a brief kick
-    carry no extra weight."""
-    time, (voltage,) = _series(t, v=v)
-    width = _scalar("width", width)
-    if width <= 0:
-        raise ValueError("width must be positive")
-    moment = _scalar("moment", moment)
-    start, stop = _window(time, moment - width, moment)
-    if keep is not None:
-        mask = np.asarray(keep)
-        if mask.dtype != bool or mask.shape != time.shape:
-            raise ValueError("keep must be a boolean array as long as t")
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(mask & inside) < 2:
-            raise ValueError(f"fewer than two kept samples in [{start:g}, {stop:g}] s")
-        time, voltage = time[mask], voltage[mask]
-    even = np.linspace(start, stop, FIT_POINTS)
-    slope, value = np.polyfit(even - stop, np.interp(even, time, voltage), 1)
-    return float(slope), float(value)
 
 
 def edge_reading(t, sensed, threshold, direction, gate, rest, level, after, width):
@@ -683,6 +647,38 @@ def tester_run(runner, kind, static, resistance):
 
 
 # ============================================================================
+# Static trip point and turn-off delay
+# ============================================================================
+def trip_run(runner, guides, temp):
+    """Threshold at the rated slope, static trip point and turn-off delay of
+    every code, read at the gate edge in the shared half-bridge fixture with
+    a forward and a clamp core side by side. guides holds each kind's
+    tester-ramp thresholds (mV) and drop slope (V/s), which place the
+    ramps."""
+    cores = [(kind, "a") for kind in KINDS]
+    sample = core_fixture.Sample(runner.folder, cores, runner.header, runner.netlist, runner.rail, temp, "trip")
+    result = {kind: {name: [] for name in ("rated_mv", "trip_threshold_mv", "trip_delay_us")} for kind in KINDS}
+    for code in CODES:
+        placed = {}
+        for core in cores:
+            thresholds, slope = guides[core[0]]
+            placed[core] = core_fixture.Opening(0.0, 1e-3 * thresholds[code], slope, math.nan)
+            sample.readings[(core, code)] = placed[core]
+        codes = {core: code for core in cores}
+        sample.rated(codes)
+        missing = [core for core in cores if sample.readings.get((core, code), placed[core]) is placed[core]]
+        if missing:
+            raise ValueError(f"{missing[0][0]} code {code}: no opening on the rated ramp")
+        sample.static(codes)
+        for core in cores:
+            rated, static = sample.readings[(core, code)], sample.statics[core]
+            result[core[0]]["rated_mv"].append(1e3 * rated.value)
+            result[core[0]]["trip_threshold_mv"].append(1e3 * static.value)
+            result[core[0]]["trip_delay_us"].append(1e6 * core_fixture.delay(rated.value, static.value, rated.slope))
+    return result
+
+
+# ============================================================================
 # Quiescent current
 # ============================================================================
 def quiescent_run(runner):
@@ -746,6 +742,13 @@ def measure_all(folder, costs=None):
         checks[kind] = {"on_resistance_ohm": resistance_checks[kind],
                         "static_rate_mv": [1e3 * value for value in rate_check],
                         "noise_offset_mv": 1e3 * noise_offset}
+    with runner.part("trip points"):
+        guides = {kind: (blocks[kind]["threshold_mv"], blocks[kind]["turn_off_slope_v_per_s"]) for kind in KINDS}
+        trips = trip_run(runner, guides, float(os.environ["SIGNOFF_TEMP"]))
+    for kind in KINDS:
+        blocks[kind]["trip_threshold_mv"] = trips[kind]["trip_threshold_mv"]
+        blocks[kind]["trip_delay_us"] = trips[kind]["trip_delay_us"]
+        checks[kind]["fixture_rated_mv"] = trips[kind]["rated_mv"]
     with runner.part("quiescent"):
         blocks["quiescent_ua"], states = quiescent_run(runner)
     blocks["quiescent_rails_v"] = list(QUIESCENT_RAILS)
@@ -765,7 +768,8 @@ def flat(blocks):
         values = blocks[kind]
         for rail, ohm in zip(blocks["on_resistance_rails_v"], values["on_resistance_ohm"]):
             lines.append((f"{kind}_on_resistance_ohm_{_volts(rail, 2)}", ohm))
-        for key in ("threshold_mv", "static_threshold_mv", "turn_off_delay_us_code", "turn_on_delay_us_code"):
+        for key in ("threshold_mv", "static_threshold_mv", "turn_off_delay_us_code", "turn_on_delay_us_code",
+                    "trip_threshold_mv", "trip_delay_us"):
             if len(values[key]) != len(CODES):
                 raise ValueError(f"{kind} {key} has {len(values[key])} codes")
             lines.extend((f"{kind}_{key}_{code}", value) for code, value in zip(CODES, values[key]))
@@ -797,6 +801,9 @@ def main():
         print(f"block_runs: {kind} static threshold at code {MID_CODE}: {checks['static_rate_mv'][0]:+.4f} mV, "
               f"{checks['static_rate_mv'][1]:+.4f} mV at half the ramp rate")
         print(f"block_runs: {kind} noise taken with in {checks['noise_offset_mv']:+.4f} mV from its rail")
+        apart = max(abs(fixture - tester) for fixture, tester in zip(checks["fixture_rated_mv"], blocks[kind]["threshold_mv"]))
+        print(f"block_runs: {kind} threshold at the rated slope, half-bridge fixture against tester ramp: "
+              f"{apart:.4f} mV apart at most")
     for part, cost in costs.items():
         print(f"block_runs: {part}: {cost.runs} runs, {cost.points} time points, {cost.seconds:.1f} s CPU")
 

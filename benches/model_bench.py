@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import block_runs, trim_bench  # noqa: E402
 from benches.ngspice_session import SimulationError  # noqa: E402
-from benches.offset_bench import early_sign  # noqa: E402
+from benches.core_fixture import early_sign  # noqa: E402
 from model import rectifier_model as rm  # noqa: E402
 from model import trim as model_trim  # noqa: E402
 
@@ -30,14 +30,16 @@ RAIL_RANGE     = (1.2, 1.8)
 def parameters(blocks):
     """Model parameters from the block runs. Both cores of a kind take the
     figures of the one core that was run, because at a nominal draw the two
-    are the same devices."""
+    are the same devices. Each code's threshold is its static trip point at
+    the gate edge, and its turn-off delay is applied at the source's slope."""
     comparators = {}
     thresholds = {}
     for core in rm.CORES:
         kind = blocks[core[0]]
-        sign = early_sign(core)
-        static = tuple(sign * 1e-3 * value for value in kind["static_threshold_mv"])
-        comparators[core] = rm.Comparator(static, 1e-6 * kind["turn_off_delay_us"], 1e-6 * kind["turn_on_delay_us"])
+        sign = early_sign(core[0])
+        trips = tuple(sign * 1e-3 * value for value in kind["trip_threshold_mv"])
+        delays = tuple(1e-6 * value for value in kind["trip_delay_us"])
+        comparators[core] = rm.Comparator(trips, delays, 1e-6 * kind["turn_on_delay_us"])
         thresholds[core] = tuple(sign * 1e-3 * value for value in kind["threshold_mv"])
     model = rm.Parameters(
         rails=tuple(blocks["on_resistance_rails_v"]),

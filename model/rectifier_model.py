@@ -39,16 +39,27 @@ class Source:
 
 @dataclasses.dataclass(frozen=True)
 class Comparator:
-    """Block-run figures of one comparator. Thresholds are early-positive:
-    above zero the switch opens while forward current still flows."""
+    """Block-run figures of one comparator. thresholds are the static trip
+    points of each code, early-positive: above zero the switch opens while
+    forward current still flows. turn_off_delay runs from the sensed drop
+    passing the trip point to the gate edge, one for all codes or one a
+    code."""
     thresholds:     tuple
-    turn_off_delay: float
+    turn_off_delay: object
     turn_on_delay:  float
 
     def threshold(self, code):
         if not 0 <= code < len(self.thresholds):
             raise ValueError(f"code {code} outside 0..{len(self.thresholds) - 1}")
         return self.thresholds[code]
+
+    def delay(self, code):
+        self.threshold(code)
+        if isinstance(self.turn_off_delay, (tuple, list)):
+            if len(self.turn_off_delay) != len(self.thresholds):
+                raise ValueError(f"{len(self.turn_off_delay)} turn-off delays for {len(self.thresholds)} codes")
+            return self.turn_off_delay[code]
+        return self.turn_off_delay
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,10 +148,10 @@ def closing_slope(source, rail, start):
 # Turn-off and turn-on of one comparator
 # ============================================================================
 def opening_current(comparator, code, resistance, source):
-    """Switch current at the opening: the threshold over the on-resistance,
-    less the fall of the current during the turn-off delay. Below zero the
-    switch opens late and has conducted in reverse."""
-    return comparator.threshold(code) / resistance - source.zero_slope * comparator.turn_off_delay
+    """Switch current at the opening: the static trip point over the
+    on-resistance, less the fall of the current during the turn-off delay.
+    Below zero the switch opens late and has conducted in reverse."""
+    return comparator.threshold(code) / resistance - source.zero_slope * comparator.delay(code)
 
 
 def tail_charge(current, source):

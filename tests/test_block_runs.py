@@ -324,6 +324,7 @@ def blocks():
         "turn_off_slope_v_per_s": -230.0, "turn_on_slope_v_per_s": 19e3,
         "turn_off_delay_us_code": [11.0] * 16, "turn_on_delay_us_code": [1.1] * 16,
         "noise_uv": 440.0, "noise_decision_uv": 40.0, "noise_density_nv": 266.0,
+        "trip_threshold_mv": [0.5 * code for code in range(16)], "trip_delay_us": [4.0 + 0.1 * code for code in range(16)],
     }
     return {"on_resistance_rails_v": list(br.RESISTANCE_RAILS), "forward": dict(kind),
             "clamp": dict(kind), "quiescent_rails_v": [1.2, 1.5, 1.8], "quiescent_ua": [0.76, 0.82, 0.87]}
@@ -336,12 +337,18 @@ def test_flat_names():
     assert lines["forward_static_threshold_mv_8"] == 16.0
     assert lines["clamp_turn_off_delay_us"] == 11.0
     assert lines["quiescent_ua_1v8"] == 0.87
-    assert len(lines) == 2 * (17 + 4 * 16 + 7) + 3
+    assert lines["forward_trip_threshold_mv_6"] == 3.0
+    assert lines["clamp_trip_delay_us_10"] == pytest.approx(5.0)
+    assert len(lines) == 2 * (17 + 6 * 16 + 7) + 3
 
 
 def test_flat_rejects_missing_codes_and_values():
     short = blocks()
     short["clamp"]["threshold_mv"] = short["clamp"]["threshold_mv"][:15]
+    with pytest.raises(ValueError):
+        br.flat(short)
+    short = blocks()
+    short["forward"]["trip_delay_us"] = short["forward"]["trip_delay_us"][1:]
     with pytest.raises(ValueError):
         br.flat(short)
     missing = blocks()

@@ -31,6 +31,31 @@ CODES = {core: 8 for core in rm.CORES}
 
 
 # ============================================================================
+# Trip point and delay per code
+# ============================================================================
+def test_opening_current_takes_each_codes_own_delay():
+    source = rm.Source()
+    delays = tuple(1e-6 * code for code in range(16))
+    part = rm.Comparator((1.2e-3,) * 16, delays, 0.0)
+    # 1.2 mV over 600 ohm is 2 uA, less 0.157 uA/us for 3 us or for 15 us
+    assert rm.opening_current(part, 3, 600.0, source) == pytest.approx(2e-6 - source.zero_slope * 3e-6, rel=1e-9)
+    assert rm.opening_current(part, 15, 600.0, source) == pytest.approx(2e-6 - source.zero_slope * 15e-6, rel=1e-9)
+    assert rm.opening_current(part, 15, 600.0, source) < 0 < rm.opening_current(part, 3, 600.0, source)
+
+
+def test_one_delay_serves_every_code():
+    part = rm.Comparator((0.0,) * 16, 5e-6, 0.0)
+    assert part.delay(0) == part.delay(15) == 5e-6
+
+
+def test_delays_must_match_the_codes():
+    with pytest.raises(ValueError):
+        rm.Comparator((0.0,) * 16, (1e-6,) * 15, 0.0).delay(3)
+    with pytest.raises(ValueError):
+        rm.Comparator((0.0,) * 16, (1e-6,) * 16, 0.0).delay(16)
+
+
+# ============================================================================
 # Source and half cycle
 # ============================================================================
 def test_charges_of_the_rated_source():
