@@ -336,7 +336,7 @@ def delay(turn_off, static, slope):
 # ============================================================================
 # nominal comparator at tt, early side positive, to place the first ramps
 NOMINAL_MID   = {"forward": 0.6e-3, "clamp": -0.1e-3}
-NOMINAL_STEP  = {"forward": 1.9e-3, "clamp": 2.1e-3}
+NOMINAL_STEP  = {"forward": 1.9e-3, "clamp": 1.4e-3}
 NOMINAL_OHM   = {"forward": 610.0, "clamp": 500.0}
 
 # Each ramp runs at the rated slope over the lead before the predicted
@@ -345,7 +345,7 @@ NOMINAL_OHM   = {"forward": 610.0, "clamp": 500.0}
 LEAD          = 3e-3
 FIRST_SPREAD  = 10e-3
 SPREAD        = 1.5e-3
-SPREAD_CODE   = 0.4e-3
+SPREAD_CODE   = 0.5e-3
 CLOSE_ABOVE   = 3e-6
 LEAST_CURRENT = 8e-6
 END_BELOW     = 1e-6
@@ -427,12 +427,15 @@ class Sample:
         self.runs += 1
         return data, starts
 
-    def rated(self, codes):
+    def rated(self, codes, wide=()):
         """One rated ramp on every fixture, each at its code: the reading and
-        the trim decision of each."""
+        the trim decision of each. The cores in wide get the spread of a
+        first reading."""
         windows = {}
         for core in self.cores:
             guess, spread = predicted(core, codes[core], self.readings)
+            if core in wide:
+                spread = FIRST_SPREAD
             windows[core] = (codes[core], rated_window(guess, spread, resistance(core, self.readings)))
         data, starts = self._run(windows, RATED_RATE)
         decisions = {}
@@ -480,7 +483,16 @@ def trim(sample, between=None):
         if between is not None and len(history) == len(searches):
             between()
     found = {core: search.final() for core, search in searches.items()}
-    for core in sample.cores:
-        if (core, found[core]) not in sample.readings:
-            raise ValueError(f"{name(core)}: no reading at its trimmed code {found[core]}")
+    read(sample, found)
     return found, history
+
+
+def read(sample, codes):
+    """Readings of every core at its code. A core whose switch did not open
+    inside its ramp is read once more on a ramp as wide as the first."""
+    missing = [core for core in sample.cores if (core, codes[core]) not in sample.readings]
+    if missing:
+        sample.rated(codes, wide=missing)
+    for core in sample.cores:
+        if (core, codes[core]) not in sample.readings:
+            raise ValueError(f"{name(core)}: no reading at code {codes[core]}")

@@ -32,8 +32,11 @@ def thresholds(sample):
     15 taken after the first trim step (every code at 8), and the static
     trip point at the trimmed code, all in one ngspice run."""
     def ends():
+        core_fixture.read(sample, {core: CODE_MID for core in CORES})
         for code in (CODE_LATE, CODE_EARLY):
-            sample.rated({core: code for core in CORES})
+            codes = {core: code for core in CORES}
+            sample.rated(codes)
+            core_fixture.read(sample, codes)
 
     found, history = core_fixture.trim(sample, ends)
     sample.static(found)

@@ -208,8 +208,9 @@ class FakeSample:
         self.readings = {}
         self.steps = []
 
-    def rated(self, codes):
+    def rated(self, codes, wide=()):
         self.steps.append(dict(codes))
+        self.wide = list(wide)
         for core, code in codes.items():
             self.readings[(core, code)] = reading(1e-3 * (code - self.edges[core]))
         return {core: code < self.edges[core] for core, code in codes.items()}
@@ -229,14 +230,34 @@ def test_trim_fails_without_a_reading_at_the_kept_code():
     sample = FakeSample({("forward", "a"): 5})
     original = sample.rated
 
-    def forgetful(codes):
-        decisions = original(codes)
+    def forgetful(codes, wide=()):
+        decisions = original(codes, wide)
         sample.readings.pop((("forward", "a"), 5), None)
         return decisions
 
     sample.rated = forgetful
     with pytest.raises(ValueError):
         cf.trim(sample)
+
+
+def test_a_missing_reading_is_taken_once_more_on_a_wide_ramp():
+    sample = FakeSample({("forward", "a"): 5, ("clamp", "b"): 11})
+    original = sample.rated
+    skipped = []
+
+    def once(codes, wide=()):
+        decisions = original(codes, wide)
+        if not skipped:
+            skipped.append(True)
+            sample.readings.pop((("clamp", "b"), 15))
+        return decisions
+
+    sample.rated = once
+    codes = {("forward", "a"): 15, ("clamp", "b"): 15}
+    sample.rated(codes)
+    cf.read(sample, codes)
+    assert len(sample.steps) == 2 and sample.wide == [("clamp", "b")]
+    assert (("clamp", "b"), 15) in sample.readings
 
 
 # ============================================================================
