@@ -356,7 +356,7 @@ END_BELOW     = 1e-6
 STATIC_DIVIDE = 8
 STATIC_LEAD   = 0.8e-3
 STATIC_SPREAD = 0.6e-3
-NOMINAL_DELAY = 5e-6
+NOMINAL_DELAY = {"forward": 4.3e-6, "clamp": 1.5e-6}
 CODE_MID      = 8
 
 
@@ -458,7 +458,7 @@ class Sample:
         for core in self.cores:
             threshold = early_sign(core[0]) * self.readings[(core, codes[core])].value
             ohm = resistance(core, self.readings)
-            windows[core] = (codes[core], static_window(threshold + NOMINAL_DELAY * RATED_RATE * ohm, ohm))
+            windows[core] = (codes[core], static_window(threshold + NOMINAL_DELAY[core[0]] * RATED_RATE * ohm, ohm))
         data, starts = self._run(windows, RATED_RATE / STATIC_DIVIDE)
         for core in self.cores:
             self.statics[core] = opening(data["time"], sensed(data, core),
