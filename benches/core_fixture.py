@@ -395,9 +395,12 @@ def rated_window(threshold, spread, ohm):
 
 
 def static_window(threshold, ohm):
+    """(high, slow, low) of a slow ramp through a static trip point. A late
+    trip point is reached by a fast fall from a forward current, because
+    the switch must close onto forward current first."""
     opening = threshold / ohm
     slow = opening + STATIC_LEAD / ohm
-    return slow + CLOSE_ABOVE, slow, opening - STATIC_SPREAD / ohm
+    return max(slow, LEAST_CURRENT) + CLOSE_ABOVE, slow, opening - STATIC_SPREAD / ohm
 
 
 # ============================================================================

@@ -196,6 +196,15 @@ def test_rated_window_spans_the_lead_and_the_spread():
     assert slow == cf.LEAST_CURRENT and low < -14e-3 / 600.0 < slow
 
 
+def test_static_window_closes_on_forward_current_at_a_late_trip_point():
+    high, slow, low = cf.static_window(5e-3, 500.0)
+    assert slow == pytest.approx((5e-3 + cf.STATIC_LEAD) / 500.0)
+    assert low == pytest.approx((5e-3 - cf.STATIC_SPREAD) / 500.0) and high == pytest.approx(slow + cf.CLOSE_ABOVE)
+    high, slow, low = cf.static_window(-14e-3, 600.0)
+    assert high == pytest.approx(cf.LEAST_CURRENT + cf.CLOSE_ABOVE)
+    assert low < -14e-3 / 600.0 < slow < 0 < high
+
+
 # ============================================================================
 # Trim procedure
 # ============================================================================
