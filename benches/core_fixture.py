@@ -26,17 +26,17 @@ TESTER_RESISTOR = 10e3
 POWER_RAMP      = 1e-6
 METER_WINDOW    = 2e-6
 
-# Trapezoidal integration takes about 30 % less CPU than the gear setting of
-# the whole-rectifier decks here, with the same trim decisions and readings
-# within 0.05 mV on a mismatch sample, and it was run against a reference
-# with ten times tighter tolerances.
+# Trapezoidal integration takes about 30 % less CPU here than the gear
+# setting of the whole-rectifier decks. On one mismatch sample it gave the
+# same trim codes, and readings within 0.05 mV, as gear with trtol 1 and
+# reltol and chgtol ten times tighter.
 OPTIONS         = ".option method=trap trtol=1.75"
-REFERENCE       = ".option method=gear trtol=1 reltol=1e-4 chgtol=1e-15"
 
-# The terminal carries the piezo's 2 nF, so the terminal swings to the rail
-# at about the source's 20 mV/us, and the switch closes onto the forced
-# current at once, as it does on the piezo. Without it an early code sees
-# its drop start from zero after closing and spends its one-shot.
+# The terminal carries the piezo's 2 nF, so it swings to the rail at about
+# the source's 20 mV/us and the switch closes onto the forced current at
+# once, as on the piezo. A terminal driven through the tester resistance
+# alone closes at zero current, where an early code opens again and spends
+# its one-shot.
 TERMINAL_CAP    = 2e-9
 
 # tester sequence
@@ -49,8 +49,8 @@ RATED_RATE      = 2 * math.pi * 500.0 * 50e-6
 TAIL_TIME       = 15e-6
 
 # estimated wire loads, as at the top level
-WIRE_LOADS = (("in", 60e-15), ("ready", 40e-15), ("bias", 20e-15), ("on", 40e-15),
-              ("req", 30e-15), ("out", 5e-15), ("gate", 5e-15))
+WIRE_LOADS = (("in", 60e-15), ("bias", 20e-15), ("on", 40e-15), ("req", 30e-15),
+              ("out", 5e-15), ("gate", 5e-15))
 
 
 def name(core):
@@ -104,8 +104,8 @@ def fixture_lines(core, rail):
               f"rtest_{label}   tester_{label} in_{label} {TESTER_RESISTOR:g}",
               f"cterm_{label}   in_{label} 0 {TERMINAL_CAP:g} ic={start:g}"]
     for net, farad in WIRE_LOADS:
-        lines.append(f"cw_{net}_{label} {net}_{label} 0 {farad:g}" if net != "ready" else "")
-    return "\n".join(line for line in lines if line) + "\n"
+        lines.append(f"cw_{net}_{label} {net}_{label} 0 {farad:g}")
+    return "\n".join(lines) + "\n"
 
 
 def probes(cores):
@@ -131,8 +131,7 @@ def deck(cores, header, netlist, rail, options=OPTIONS):
 .include {netlist}
 {includes}{options}
 
-* rail and control supply held by the tester; the supply ramps because a
-* step from zero under uic stalls the drivers' limiters at the fast corner
+* rail and control supply held by the tester, with the board's capacitor
 vhold    hold 0 pwl(0 0 {POWER_RAMP:g} {rail})
 rhold    hold vrect {RAIL_RESISTOR:g}
 xboard   vrect 0 board
@@ -196,7 +195,6 @@ class Fixture:
         self.session.command(f"option temp={_scalar('temp', temp)}")
         # the board capacitor starts charged, as the rail of a running bridge
         self.session.command(f"alter @c.xboard.cboard[ic] = {self.rail}")
-        self.points = {}
 
     def set_code(self, core, code):
         label = name(check_core(core))
@@ -207,7 +205,6 @@ class Fixture:
         label = name(check_core(core))
         values = " ".join(f"{value:.9g}" for value in points)
         self.session.command(f"alter @vtest_{label}[pwl] = [ {values} ]")
-        self.points[core] = points
 
     def run(self, stop, step=0.5e-6, largest=2e-6):
         self.session.command("destroy all")
@@ -411,6 +408,7 @@ class Sample:
 
     def __init__(self, folder, cores, header, netlist, rail, temp, label):
         self.cores = [check_core(core) for core in cores]
+        self.label = label
         self.fixture = Fixture(folder, self.cores, header, netlist, rail, temp, label)
         self.readings = {}
         self.late = {}
@@ -420,8 +418,8 @@ class Sample:
     def _run(self, windows, rate):
         starts = {}
         stop = 0.0
-        for core, (codes, window) in windows.items():
-            self.fixture.set_code(core, codes)
+        for core, (code, window) in windows.items():
+            self.fixture.set_code(core, code)
             points = ramp_points(core[0], self.fixture.rail, *window, rate=rate)
             self.fixture.set_ramp(core, points)
             starts[core] = ramp_start(points)
@@ -453,10 +451,12 @@ class Sample:
                 # a trial code needs only its decision; a code that is read
                 # later fails there
                 self.readings.pop((core, codes[core]), None)
-                print(f"offset: {name(core)} code {codes[core]:2d}: no reading ({error})")
+                print(f"{self.label}: {name(core)} code {codes[core]:2d}: no reading ({error})")
         return decisions
 
     def static(self, codes):
+        """One slow ramp on every fixture through the static trip point
+        expected from its reading at the rated slope."""
         windows = {}
         for core in self.cores:
             threshold = early_sign(core[0]) * self.readings[(core, codes[core])].value
@@ -464,8 +464,7 @@ class Sample:
             windows[core] = (codes[core], static_window(threshold + NOMINAL_DELAY[core[0]] * RATED_RATE * ohm, ohm))
         data, starts = self._run(windows, RATED_RATE / STATIC_DIVIDE)
         for core in self.cores:
-            self.statics[core] = opening(data["time"], sensed(data, core),
-                                                      closed(data, core), starts[core])
+            self.statics[core] = opening(data["time"], sensed(data, core), closed(data, core), starts[core])
 
 
 # ============================================================================
