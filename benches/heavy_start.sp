@@ -1,0 +1,43 @@
+heavy_start: cold start from 0 V into the heaviest load of the rail range
+* ----------------------------------------------------------------------------
+* heavy_start.sp    Cold start into the load that holds 1.2 V once active
+* ----------------------------------------------------------------------------
+.include piezo.spice
+.include ../cells/rectifier.spice
+.option method=gear trtol=1.75
+
+* ============================================================================
+* Source, rectifier and board
+* ============================================================================
+* 47 kohm holds the active rail at 1.194 V at ss, 0 C (the bridge delivers
+* 25.37 uA into a rail held at 1.2 V there), so it is the heaviest load of
+* the rail range, rounded to the heavy side
+xpiezo   pa   inb  piezo_source
+vsense_a pa   ina  0
+xdut     ina inb vrect vdd 0 0 en
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
+vsense_d vrect vdd 0
+xboard   vrect 0 board
+rload    vrect 0 47k
+
+ren      vdd en      100k
+rtrim_hi vdd trim_hi 10k
+rtrim_lo 0   trim_lo 10k
+
+* time since ready rose, in volts a second, to stop the run
+btimer   0 since i = (v(vdd) > 0.6 && v(xdut.ready) > 0.5 * v(vdd)) ? 1 : 0
+ctimer   since 0 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vrect) v(ina) v(inb) i(vsense_a) v(xdut.ready) v(since) v(xdut.gate_forward_a) v(xdut.gate_forward_b) v(xdut.gate_clamp_a) v(xdut.gate_clamp_b)
+
+* at least two whole cycles after ready, counted between three-quarter points
+stop when v(since) > 6.5m
+tran 5u 150m 0 5u uic
+let points = length(time)
+echo "time_points = $&points"
+wrdata heavy_start.dat v(vrect) i(vsense_a) v(xdut.ready) v(xdut.gate_forward_a) v(xdut.gate_forward_b) v(xdut.gate_clamp_a) v(xdut.gate_clamp_b)
+.endc

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# start_load_bench.py    Heaviest load into which the bridge starts
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import measure, startup_post  # noqa: E402
+from benches.typical_post import PERIOD  # noqa: E402
+
+# in-circuit wake level: a light load from a rail below every sleep level
+WAKE_LOAD   = 200e3
+WAKE_PRESET = 0.80
+WAKE_STOP   = 40e-3
+
+# bisection over the load, geometric, a fixed number of steps
+LIGHT_END   = 100e3
+HEAVY_END   = 20e3
+STEPS       = 7
+PROBE_BELOW = 0.010
+PROBE_CYCLES = 3
+
+# confirming cold start at the heaviest load found
+CONFIRM_BELOW = 0.030
+CONFIRM_STOP  = 60e-3
+AFTER_READY   = 6.5e-3
+
+PROBES = ("v(vrect)", "i(vsense_a)", "v(xdut.ready)", "v(xdut.gate_forward_a)",
+          "v(xdut.gate_forward_b)", "v(xdut.gate_clamp_a)", "v(xdut.gate_clamp_b)")
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+def deck(name, load, preset, stop, after_ready):
+    return f"""* start load bench, {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/cells/rectifier.spice
+.include {ROOT}/benches/piezo.spice
+.option method=gear trtol=1.75
+xpiezo   pa   inb  piezo_source
+vsense_a pa   ina  0
+xdut     ina inb vrect vdd 0 0 en
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo
++ trim_hi trim_lo trim_lo trim_lo trim_hi trim_lo trim_lo trim_lo rectifier
+vsense_d vrect vdd 0
+xboard   vrect 0 board
+rload    vrect 0 {load:.6g}
+ren      vdd en      100k
+rtrim_hi vdd trim_hi 10k
+rtrim_lo 0   trim_lo 10k
+btimer   0 since i = (v(vdd) > 0.6 && v(xdut.ready) > 0.5 * v(vdd)) ? 1 : 0
+ctimer   since 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(PROBES)} v(since)
+alter @c.xboard.cboard[ic] = {preset:.6g}
+stop when v(since) > {after_ready:g}
+tran 5u {stop:g} 0 5u uic
+let points = length(time)
+echo "time_points = $&points"
+wrdata {name}.dat {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, load, preset, stop, after_ready=1.0):
+    path = folder / f"{name}.sp"
+    path.write_text(deck(name, load, preset, stop, after_ready))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}")
+    problems = [line for line in result.stdout.splitlines() if "rror" in line or "too small" in line]
+    if problems:
+        raise RuntimeError(f"{name}: " + " | ".join(problems[:3]))
+    return measure.read_wrdata(folder / f"{name}.dat")
+
+
+# ============================================================================
+# Decisions
+# ============================================================================
+def rail_rising(data, cycles=PROBE_CYCLES):
+    """True when the mean rail of the last whole cycle is above that of the
+    one before, or ready rose, so the rail settles above the probe level."""
+    if startup_post.first_edge(startup_post.ready_edges(data), 1) is not None:
+        return True
+    time = data["time"]
+    if time[-1] < cycles * PERIOD * (1 - 1e-6):
+        raise ValueError(f"probe run ended at {time[-1]:g} s, short of {cycles} cycles")
+    windows = measure.whole_cycles(cycles * PERIOD, PERIOD, 2)
+    return startup_post.window_rail(data, windows[1]) > startup_post.window_rail(data, windows[0])
+
+
+def bisect(starts, light, heavy, steps):
+    """Geometric bisection between a light load that starts and a heavy one
+    that does not; returns the last bracket."""
+    for _ in range(steps):
+        middle = math.sqrt(light * heavy)
+        if starts(middle):
+            light = middle
+        else:
+            heavy = middle
+    return light, heavy
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    wake_run = simulate(folder, "wake", WAKE_LOAD, WAKE_PRESET, WAKE_STOP, after_ready=0.2e-3)
+    rise = startup_post.first_edge(startup_post.ready_edges(wake_run), 1)
+    if rise is None:
+        print(f"start_load: ready never rose at {corner} into {WAKE_LOAD:g} ohm")
+        return 1
+    wake = rise[1]
+    print(f"wake_v = {wake:.4f}")
+
+    probe = wake - PROBE_BELOW
+    trials = []
+
+    def starts(load):
+        data = simulate(folder, f"probe_{len(trials)}", load, probe, PROBE_CYCLES * PERIOD)
+        result = rail_rising(data)
+        trials.append((load, result))
+        print(f"start_load: {load / 1e3:.2f} kohm from {probe:.4f} V: {'rises' if result else 'falls'}")
+        return result
+
+    light, heavy = bisect(starts, LIGHT_END, HEAVY_END, STEPS)
+    if light == LIGHT_END or heavy == HEAVY_END:
+        print(f"start_load: the limit lies outside {HEAVY_END / 1e3:g} to {LIGHT_END / 1e3:g} kohm")
+        return 1
+    print(f"start_load_kohm = {light / 1e3:.2f}")
+    print(f"no_start_load_kohm = {heavy / 1e3:.2f}")
+
+    confirm = simulate(folder, "confirm", light, wake - CONFIRM_BELOW, CONFIRM_STOP, after_ready=AFTER_READY)
+    rise = startup_post.first_edge(startup_post.ready_edges(confirm), 1)
+    if rise is None:
+        print(f"start_load: from {wake - CONFIRM_BELOW:.4f} V into {light / 1e3:.2f} kohm ready did not rise "
+              f"within {CONFIRM_STOP * 1e3:g} ms")
+        print("confirm_takeover = 0")
+        return 0
+    result = startup_post.takeover_after(confirm, rise[0])
+    print(f"confirm_ready_ms = {rise[0] * 1e3:.3f}")
+    print(f"confirm_wake_v = {rise[1]:.4f}")
+    print(f"confirm_edges_min = {result['edges_min']}")
+    print(f"confirm_edges_max = {result['edges_max']}")
+    print(f"confirm_takeover = {int(result['ok'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
