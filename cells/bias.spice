@@ -69,7 +69,7 @@ XKE   e    en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.12
 * pfet_01v8 threshold sets the wake level, 0.90 to 1.01 V on vdd. The wake
 * must lie below the passive rail into the heaviest load that holds 1.2 V
 * once active (about 47 kohm at ss, 0 C, where the passive rail settles
-* near 1.07 V with the bias running). The length sets the wake, because a
+* near 1.05 V with the bias running). The length sets the wake, because a
 * wider stack moves to a model bin with a higher threshold and wakes later.
 XDR   xr   vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, x needs the reference to rise
 XDP1  x1   vss   xr   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ four in series pass 10 nA near 1.0 V at ss, 0 C
