@@ -91,10 +91,22 @@ def simulate(folder, name, load, preset, stop, after_ready=1.0):
 # ============================================================================
 # Decisions
 # ============================================================================
+def last_rise(data):
+    """Time and rail of the last rising edge of ready, or None."""
+    rises = [(moment, level) for moment, level, sense in startup_post.ready_edges(data) if sense == 1]
+    return rises[-1] if rises else None
+
+
+def awake_at_end(data):
+    edges = startup_post.ready_edges(data)
+    return bool(edges) and edges[-1][2] == 1
+
+
 def rail_rising(data, cycles=PROBE_CYCLES):
     """True when the mean rail of the last whole cycle is above that of the
-    one before, or ready rose, so the rail settles above the probe level."""
-    if startup_post.first_edge(startup_post.ready_edges(data), 1) is not None:
+    one before, or ready rose and stayed high, so the rail settles above the
+    probe level."""
+    if awake_at_end(data):
         return True
     time = data["time"]
     if time[-1] < cycles * PERIOD * (1 - 1e-6):
@@ -123,8 +135,9 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     wake_run = simulate(folder, "wake", WAKE_LOAD, WAKE_PRESET, WAKE_STOP, after_ready=0.2e-3)
-    rise = startup_post.first_edge(startup_post.ready_edges(wake_run), 1)
-    if rise is None:
+    # the last rise is the one that stopped the run
+    rise = last_rise(wake_run)
+    if rise is None or not awake_at_end(wake_run):
         print(f"start_load: ready never rose at {corner} into {WAKE_LOAD:g} ohm")
         return 1
     wake = rise[1]
@@ -148,8 +161,8 @@ def main():
     print(f"no_start_load_kohm = {heavy / 1e3:.2f}")
 
     confirm = simulate(folder, "confirm", light, wake - CONFIRM_BELOW, CONFIRM_STOP, after_ready=AFTER_READY)
-    rise = startup_post.first_edge(startup_post.ready_edges(confirm), 1)
-    if rise is None:
+    rise = last_rise(confirm)
+    if rise is None or not awake_at_end(confirm):
         print(f"start_load: from {wake - CONFIRM_BELOW:.4f} V into {light / 1e3:.2f} kohm ready did not rise "
               f"within {CONFIRM_STOP * 1e3:g} ms")
         print("confirm_takeover = 0")

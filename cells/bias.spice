@@ -80,7 +80,7 @@ XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.12
 XDN   x    vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.2  l=10      ad=0.348  as=0.348  pd=2.98  ps=2.98   $ one unit finger, 10 nA threshold current
 XDS   x    s     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds x low during start-up
 XDE   x    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
-XCX   x    vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ keeps x low during a 10 us supply ramp
+XCX   x    vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                             $ keeps x low while the reference starts after a fast ramp below the wake level
 
 * output logic
 * ready = x and not s and not e and en

@@ -249,3 +249,14 @@ def test_probe_rejects_a_short_or_garbled_run():
     data["v(vrect)"][10] = np.inf
     with pytest.raises(ValueError):
         start_load_bench.rail_rising(data)
+
+
+def test_probe_ignores_a_ready_pulse_that_ends():
+    from benches import start_load_bench
+
+    data = probe_run(-0.5)
+    pulse = (data["time"] > 1e-3) & (data["time"] < 1.01e-3)
+    data["v(xdut.ready)"] = np.where(pulse, data["v(vrect)"], 0.0)
+    assert not start_load_bench.rail_rising(data)
+    assert start_load_bench.last_rise(data)[0] == pytest.approx(1e-3, abs=2 * STEP)
+    assert not start_load_bench.awake_at_end(data)
