@@ -9,9 +9,9 @@ heavy_start: cold start from 0 V into the heaviest load of the rail range
 * ============================================================================
 * Source, rectifier and board
 * ============================================================================
-* 47 kohm holds the active rail at 1.194 V at ss, 0 C (the bridge delivers
-* 25.37 uA into a rail held at 1.2 V there), so it is the heaviest load of
-* the rail range, rounded to the heavy side
+* At ss, 0 C the active bridge delivers 25.37 uA into a rail held at 1.2 V
+* (mid codes), which a 47.3 kohm load draws. 47 kohm is that load rounded
+* to the heavy side, the heaviest load of the rail range.
 xpiezo   pa   inb  piezo_source
 vsense_a pa   ina  0
 xdut     ina inb vrect vdd 0 0 en
