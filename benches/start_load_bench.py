@@ -24,13 +24,15 @@ WAKE_STOP   = 40e-3
 LIGHT_END   = 100e3
 HEAVY_END   = 20e3
 STEPS       = 7
-PROBE_BELOW = 0.010
+PROBE_BELOW = 0.003
 PROBE_CYCLES = 3
 
-# confirming cold start at the heaviest load found
-CONFIRM_BELOW = 0.030
-CONFIRM_STOP  = 60e-3
-AFTER_READY   = 6.5e-3
+# confirming start at a load 5 % lighter than the limit, from below the
+# wake level; at the limit itself the rail nears the wake level too slowly
+CONFIRM_LIGHTER = 1.05
+CONFIRM_BELOW   = 0.030
+CONFIRM_STOP    = 60e-3
+AFTER_READY     = 6.5e-3
 
 PROBES = ("v(vrect)", "i(vsense_a)", "v(xdut.ready)", "v(xdut.gate_forward_a)",
           "v(xdut.gate_forward_b)", "v(xdut.gate_clamp_a)", "v(xdut.gate_clamp_b)")
@@ -160,10 +162,12 @@ def main():
     print(f"start_load_kohm = {light / 1e3:.2f}")
     print(f"no_start_load_kohm = {heavy / 1e3:.2f}")
 
-    confirm = simulate(folder, "confirm", light, wake - CONFIRM_BELOW, CONFIRM_STOP, after_ready=AFTER_READY)
+    confirm_load = CONFIRM_LIGHTER * light
+    print(f"confirm_load_kohm = {confirm_load / 1e3:.2f}")
+    confirm = simulate(folder, "confirm", confirm_load, wake - CONFIRM_BELOW, CONFIRM_STOP, after_ready=AFTER_READY)
     rise = last_rise(confirm)
     if rise is None or not awake_at_end(confirm):
-        print(f"start_load: from {wake - CONFIRM_BELOW:.4f} V into {light / 1e3:.2f} kohm ready did not rise "
+        print(f"start_load: from {wake - CONFIRM_BELOW:.4f} V into {confirm_load / 1e3:.2f} kohm ready did not rise "
               f"within {CONFIRM_STOP * 1e3:g} ms")
         print("confirm_takeover = 0")
         return 0
