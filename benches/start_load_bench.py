@@ -21,10 +21,10 @@ WAKE_PRESET = 0.80
 WAKE_STOP   = 40e-3
 
 # bisection over the load, geometric, a fixed number of steps
-LIGHT_END   = 100e3
-HEAVY_END   = 20e3
-STEPS       = 7
-PROBE_BELOW = 0.003
+LIGHT_END    = 100e3
+HEAVY_END    = 20e3
+STEPS        = 7
+PROBE_BELOW  = 0.003
 PROBE_CYCLES = 3
 
 # confirming start at a load 5 % lighter than the limit, from below the
