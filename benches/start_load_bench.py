@@ -8,31 +8,33 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import measure, startup_post  # noqa: E402
-from benches.typical_post import PERIOD  # noqa: E402
 
 # in-circuit wake level: a light load from a rail below every sleep level
 WAKE_LOAD   = 200e3
 WAKE_PRESET = 0.80
 WAKE_STOP   = 40e-3
 
-# bisection over the load, geometric, a fixed number of steps
-LIGHT_END    = 100e3
-HEAVY_END    = 20e3
-STEPS        = 7
-PROBE_BELOW  = 0.003
-PROBE_CYCLES = 3
+# bisection over the load, geometric, a fixed number of steps. Each step
+# starts 30 mV under the wake level, inside the hysteresis band, and counts
+# as a start when ready rises within 30 ms and stays high. Near the limit
+# the rail nears the wake level slowly, and the 30 ms cut moves the limit
+# by well under a step.
+LIGHT_END    = 60e3
+HEAVY_END    = 25e3
+STEPS        = 6
+PROBE_BELOW  = 0.030
+PROBE_STOP   = 30e-3
+PROBE_AFTER  = 0.2e-3
+# ready that rises this early came from the preset, not from the source
+PRESET_SETTLE = 1e-3
 
-# confirming start at a load 5 % lighter than the limit, from below the
-# wake level; at the limit itself the rail nears the wake level too slowly
-CONFIRM_LIGHTER = 1.05
-CONFIRM_BELOW   = 0.030
-CONFIRM_STOP    = 60e-3
-AFTER_READY     = 6.5e-3
+# takeover at the heaviest load found, from the same preset
+CONFIRM_STOP = 45e-3
+AFTER_READY  = 6.5e-3
 
 PROBES = ("v(vrect)", "i(vsense_a)", "v(xdut.ready)", "v(xdut.gate_forward_a)",
           "v(xdut.gate_forward_b)", "v(xdut.gate_clamp_a)", "v(xdut.gate_clamp_b)")
@@ -104,17 +106,14 @@ def awake_at_end(data):
     return bool(edges) and edges[-1][2] == 1
 
 
-def rail_rising(data, cycles=PROBE_CYCLES):
-    """True when the mean rail of the last whole cycle is above that of the
-    one before, or ready rose and stayed high, so the rail settles above the
-    probe level."""
-    if awake_at_end(data):
-        return True
-    time = data["time"]
-    if time[-1] < cycles * PERIOD * (1 - 1e-6):
-        raise ValueError(f"probe run ended at {time[-1]:g} s, short of {cycles} cycles")
-    windows = measure.whole_cycles(cycles * PERIOD, PERIOD, 2)
-    return startup_post.window_rail(data, windows[1]) > startup_post.window_rail(data, windows[0])
+def started(data, settle=PRESET_SETTLE):
+    """True when ready rose and stayed high to the end of the run. A rise
+    inside settle of the start is the preset's, and fails the run."""
+    edges = startup_post.ready_edges(data)
+    early = [moment for moment, _, sense in edges if sense == 1 and moment < settle]
+    if early:
+        raise ValueError(f"ready rose at {early[0] * 1e3:.3f} ms, inside the preset's settling")
+    return awake_at_end(data)
 
 
 def bisect(starts, light, heavy, steps):
@@ -145,14 +144,14 @@ def main():
     wake = rise[1]
     print(f"wake_v = {wake:.4f}")
 
-    probe = wake - PROBE_BELOW
+    preset = wake - PROBE_BELOW
     trials = []
 
     def starts(load):
-        data = simulate(folder, f"probe_{len(trials)}", load, probe, PROBE_CYCLES * PERIOD)
-        result = rail_rising(data)
+        data = simulate(folder, f"probe_{len(trials)}", load, preset, PROBE_STOP, after_ready=PROBE_AFTER)
+        result = started(data)
         trials.append((load, result))
-        print(f"start_load: {load / 1e3:.2f} kohm from {probe:.4f} V: {'rises' if result else 'falls'}")
+        print(f"start_load: {load / 1e3:.2f} kohm from {preset:.4f} V: {'wakes' if result else 'does not wake'}")
         return result
 
     light, heavy = bisect(starts, LIGHT_END, HEAVY_END, STEPS)
@@ -162,15 +161,12 @@ def main():
     print(f"start_load_kohm = {light / 1e3:.2f}")
     print(f"no_start_load_kohm = {heavy / 1e3:.2f}")
 
-    confirm_load = CONFIRM_LIGHTER * light
-    print(f"confirm_load_kohm = {confirm_load / 1e3:.2f}")
-    confirm = simulate(folder, "confirm", confirm_load, wake - CONFIRM_BELOW, CONFIRM_STOP, after_ready=AFTER_READY)
-    rise = last_rise(confirm)
-    if rise is None or not awake_at_end(confirm):
-        print(f"start_load: from {wake - CONFIRM_BELOW:.4f} V into {confirm_load / 1e3:.2f} kohm ready did not rise "
-              f"within {CONFIRM_STOP * 1e3:g} ms")
+    confirm = simulate(folder, "confirm", light, preset, CONFIRM_STOP, after_ready=AFTER_READY)
+    if not started(confirm):
+        print(f"start_load: into {light / 1e3:.2f} kohm ready did not rise within {CONFIRM_STOP * 1e3:g} ms")
         print("confirm_takeover = 0")
         return 0
+    rise = last_rise(confirm)
     result = startup_post.takeover_after(confirm, rise[0])
     print(f"confirm_ready_ms = {rise[0] * 1e3:.3f}")
     print(f"confirm_wake_v = {rise[1]:.4f}")

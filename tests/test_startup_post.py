@@ -219,44 +219,48 @@ def test_bisection_brackets_a_known_limit():
     assert light / heavy == pytest.approx(5 ** (1 / 128), rel=1e-9)
 
 
-def probe_run(slope, cycles=3):
-    time = np.arange(0, cycles * PERIOD + STEP / 2, STEP)
-    rail = 1.0 + slope * time + 0.02 * np.sin(2 * np.pi * 2 * time / PERIOD)
-    return {"time": time, "v(vrect)": rail, "v(xdut.ready)": np.zeros_like(time)}
+def probe_run(rise=None, fall=None, stop=30e-3):
+    time = np.arange(0, stop, STEP)
+    rail = 0.97 + 0.5 * time
+    high = np.zeros_like(time, dtype=bool)
+    if rise is not None:
+        high = (time > rise) & (time < (fall if fall is not None else np.inf))
+    return {"time": time, "v(vrect)": rail, "v(xdut.ready)": np.where(high, rail, 0.0)}
 
 
-def test_probe_reads_the_rail_trend():
+def test_start_needs_ready_high_at_the_end():
     from benches import start_load_bench
 
-    assert start_load_bench.rail_rising(probe_run(+0.5))
-    assert not start_load_bench.rail_rising(probe_run(-0.5))
+    assert start_load_bench.started(probe_run(rise=12e-3))
+    assert not start_load_bench.started(probe_run())
+    assert not start_load_bench.started(probe_run(rise=5e-3, fall=5.01e-3))
 
 
-def test_probe_counts_a_wake_as_a_start():
+def test_start_takes_the_last_rise():
     from benches import start_load_bench
 
-    data = probe_run(-0.5)
-    data["v(xdut.ready)"] = np.where(data["time"] > 4e-3, data["v(vrect)"], 0.0)
-    assert start_load_bench.rail_rising(data)
+    data = probe_run(rise=5e-3, fall=5.01e-3)
+    assert start_load_bench.last_rise(data)[0] == pytest.approx(5e-3, abs=2 * STEP)
+    data = probe_run(rise=12e-3)
+    moment, level = start_load_bench.last_rise(data)
+    assert moment == pytest.approx(12e-3, abs=2 * STEP)
+    assert level == pytest.approx(0.976, abs=1e-3)
 
 
-def test_probe_rejects_a_short_or_garbled_run():
+def test_start_rejects_a_rise_from_the_preset():
     from benches import start_load_bench
 
     with pytest.raises(ValueError):
-        start_load_bench.rail_rising(probe_run(+0.5, cycles=2))
-    data = probe_run(+0.5)
+        start_load_bench.started(probe_run(rise=0.5e-3))
+
+
+def test_start_rejects_garbled_data():
+    from benches import start_load_bench
+
+    data = probe_run(rise=12e-3)
     data["v(vrect)"][10] = np.inf
     with pytest.raises(ValueError):
-        start_load_bench.rail_rising(data)
-
-
-def test_probe_ignores_a_ready_pulse_that_ends():
-    from benches import start_load_bench
-
-    data = probe_run(-0.5)
-    pulse = (data["time"] > 1e-3) & (data["time"] < 1.01e-3)
-    data["v(xdut.ready)"] = np.where(pulse, data["v(vrect)"], 0.0)
-    assert not start_load_bench.rail_rising(data)
-    assert start_load_bench.last_rise(data)[0] == pytest.approx(1e-3, abs=2 * STEP)
-    assert not start_load_bench.awake_at_end(data)
+        start_load_bench.started(data)
+    del data["v(xdut.ready)"]
+    with pytest.raises(ValueError):
+        start_load_bench.started(data)
