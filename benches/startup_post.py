@@ -100,7 +100,7 @@ def takeover_after(data, start):
         "edges_min": min(counts),
         "edges_max": max(counts),
         "rise_v": rise,
-        "rail_v": report["rail_v"],
+        "rail_v": window_rail(data, windows[-1]),
     }
 
 

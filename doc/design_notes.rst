@@ -318,6 +318,103 @@ the line fit. The two benches still use the last-sample rule, their rows
 are met with about 1.3 mV of margin, and the difference is listed in
 ``signoff/pending`` until its cause is found.
 
+1.26 Passive rail below the wake level at a heavy load
+------------------------------------------------------
+
+A cold start at ss, 0 C into 48 kohm, near the heaviest load that holds
+1.2 V once active, settled at 1.089 V with ``en`` low and 1.073 V with
+``en`` high. The wake level was 1.10 V, so ``ready`` never rose. With the
+rail held at 0.98 V the passive bridge delivered 23.47 uA with ``en`` low
+and 22.81 uA with ``en`` high. Of the difference, 0.59 uA is the supply
+current of the bias and cores, and each forward comparator also draws
+about 0.16 uA from its terminal through the idle pull of its driver. The
+wake detector's four pfet_01v8 are now L = 2.5 um in place of 10 um,
+which places the wake at 1.013, 0.975 and 0.905 V at slow, tt and fast,
+with 90 to 110 mV of hysteresis. A wider stack woke later, because the
+wider devices fall in a model bin with a higher threshold. The shorter
+stack let ``x`` rise ahead of XDN after a fast supply ramp that stops
+below the wake level, and ``ready`` pulsed for 9 us, so XCX is now
+12 x 12 um. The bridge delivers 25.39 uA into 1.2 V at slow, which a
+47.3 kohm load draws. The bleed before ``ready`` was left as it is,
+because cutting the core bias or the idle pull until ``ready`` would
+leave the comparators unsettled at takeover or the logic floating with
+``en`` low.
+
+1.27 Unprogrammed part locked by a weak source
+----------------------------------------------
+
+With every trim pin low the cores ran at code 0, about 14 mV late. Under a
+15 uA source at tt the drop across a closed forward switch stays under
+10 mV after the current zero, so neither comparator of the conducting pair
+opened and neither one-shot was spent. The terminals then sat at the
+rails, where no request can release the pair, and forward a and clamp b
+stayed closed for 9 ms while the rail fell (review row R16). Bit 3 is now
+low-active in both cores and in the drawn forward core, so a part with
+every pin low runs at mid code 8, and code numbers keep their meaning in
+every bench. With every pin low the same source gives two gate edges a
+cycle at tt, slow and fast. Code 0 itself still locks under that source
+and is listed as open.
+
+1.28 Rail leakage hidden by the pin current
+-------------------------------------------
+
+The reverse charge was the backward part of the ``vrect`` pin current,
+which nets a leak into the low terminal against the forward current of
+the other terminal (review row R18). With an ammeter on every conduction
+device, ``efficiency`` at fast and 1.8 V found about 0.37 uA in each
+bridge diode and 0.11 uA in each open forward switch, 2.05 % of the
+forward charge against 0.34 % at the pin. The forward switch was L 0.15 um,
+whose bin leaks about 120 times more than L 0.18 um at equal
+on-resistance. It is now W 8 um at L 0.18 um, with the same on-resistance
+at fast (452 ohm) and under 1 nA of leakage, and the sum fell to 1.67 %, of
+which 1.44 % is the passive bridge. The on-resistance at slow rose by
+about 6 %, which cost 0.29 points of efficiency at tt and 1.2 V.
+
+1.29 Threshold read in the drivers' supply dip
+----------------------------------------------
+
+The open item on the last-sample reading (section 1.25) was traced in the
+core fixture. Just before the gate moves, the driver draws current from
+``vdd``, which the fixture joins to ``vrect`` and held through 100 ohm.
+The rail dipped by up to 0.76 mV in the last microsecond while the
+terminal did not follow, and the last sample took part of that dip,
+depending on where the time step fell. With the rail held through 1 ohm
+the two readings agreed within 0.001 mV. The fixture now carries the
+board's 470 nF on its rail and reads every threshold by a straight line
+fitted over 20 us of the ramp, at the gate's half-way point. Over 480
+readings of 20 seeds the last-sample and line-fit readings agree within
+0.054 mV.
+
+1.30 Clamp ramps placed on the forward trim step
+------------------------------------------------
+
+In the first 20-seed run of the one-core fixtures, seed 2 stopped when
+clamp b at code 15 did not open inside its ramp. The ramps were placed
+for 2.1 mV a code, but the clamp moves about 1.4 mV a code at the rated
+slope (half range 9.9 to 10.8 mV). Each core type now has its own step,
+and a reading missing from its ramp is taken once more on a wide ramp.
+
+1.31 Slow ramp that never closed the switch
+-------------------------------------------
+
+The code 0 slow ramp of the block runs started below zero current, so the
+switch never closed and no trip point was read. Every slow ramp now first
+closes the switch onto at least 8 uA of forward current.
+
+1.32 Turn-off delay taken from the comparator output
+----------------------------------------------------
+
+The block runs took the static threshold where the comparator output
+crosses mid-supply with the switch held open, and from it a forward
+turn-off delay of 22 us and a clamp delay of -14 us (review row R17). A
+negative delay showed that the mid-supply crossing of the output is not
+where the switch opens. The trip point is now read at
+the gate edge on a ramp at one eighth of the rated slope, and the delay
+as the difference from the reading at the rated slope over the drop's
+slope. This gives about 4.2 us for the forward comparator and 1.6 us for
+the clamp, constant over slopes from 1/16 of the rated one to the rated
+one, so the delay adds about 0.4 mV and 0.1 mV to the turn-off threshold.
+
 2. Simulation cost
 ==================
 

@@ -14,7 +14,9 @@ case. The table below lists every fault found, the fix now in the circuit
 or the bench, and the test or run that covers it. R1 to R7 come from the
 first review of the architecture, C1 to C4 from the second review of the
 plan and the specification, R8 to R12 from the review of the first
-transistor-level cut, and R13 and R14 from the review of the loss model.
+transistor-level cut, R13 and R14 from the review of the loss model, and
+R15 to R18 from the review of the landed design, each checked by a run on
+the landed netlists before it was fixed.
 "Pending" means the covering run is not built yet and is listed in
 ``signoff/pending``.
 
@@ -205,6 +207,64 @@ transistor-level cut, and R13 and R14 from the review of the loss model.
        itself.
      - low
      - One core of each kind is run, and both cores of the kind take its
-       figures. Mismatch is judged by the ``offset`` bench on the whole
-       rectifier, not by the model.
+       figures. Mismatch is judged by the ``offset`` bench in one-core
+       fixtures, not by the model.
      - ``model`` bench, which prints the model's parameters.
+   * - R15
+     - At ss, 0 C into 48 kohm, about the load that holds 1.2 V once active,
+       the passive rail settled at 1.089 V (1.073 V with ``en`` high), below
+       the 1.10 V wake level, so ``ready`` never rose.
+     - high
+     - The wake stack of the bias is L 2.5 um in place of 10 um, which puts
+       the wake level at 1.013, 0.975 and 0.905 V at slow, tt and fast,
+       below the passive rail, and its hold capacitor is 12 x 12 um. The
+       cores and drivers switch from the first whole cycle after ``ready``
+       at each of those levels.
+     - ``heavy_start`` at slow from 0 V into 48 kohm (rows
+       ``heavy_start_takeover`` and ``heavy_start_rail``); ``restart`` at tt
+       and slow after a 20 ms source gap (rows ``restart_ready_fell`` and
+       ``restart_takeover``); ``wake_level`` at every corner; the
+       ``held_rail`` and ``start_load`` studies for the heaviest start-up
+       load at each corner.
+   * - R16
+     - With every trim pin low (code 0) and a 15 uA source at tt, forward a
+       and clamp b closed and stayed closed for 9 ms, because the reverse
+       drop never reached the late threshold and nothing then releases the
+       pair.
+     - high
+     - Bit 3 of the trim is low-active in both cores and in the drawn
+       forward core, so every pin low is mid code 8. Code 0 still locks
+       under that source and stays open in ``signoff/pending``.
+     - ``unprogrammed_weak`` at every corner (rows
+       ``unprogrammed_weak_edges_min`` and ``unprogrammed_weak_edges_max``);
+       ``latest_codes_weak`` at tt (row ``latest_codes_weak_release``,
+       pending); LVS of ``forward_core`` with the swapped-bus fault.
+   * - R17
+     - The offset row reads the threshold at the gate edge, which holds the
+       static trip point plus the turn-off delay times the slope of the
+       sensed drop, and the datasheet called the sum an offset.
+     - medium
+     - The offset bench reads, for each comparator and seed after trim, the
+       turn-off threshold at the rated slope, the static trip point at one
+       eighth of it and the delay from the two. The delay is 4.2 us forward
+       and 1.6 us clamp, not the 22 us that the block runs had read from
+       the comparator output. The model takes the trip point and delay of
+       each code apart.
+     - ``offset`` over 20 seeds (``static_mv_*``, ``delay_us_*``,
+       ``trimmed_mv_*`` and the locked offset rows); ``model`` at tt
+       (``trip_threshold_mv`` and ``trip_delay_us`` per code, rows
+       ``model_agreement`` and ``model_trim_misses``).
+   * - R18
+     - ``reverse_pct`` netted backward current against forward current at
+       the rail pin, so a leak into the low terminal was hidden. At fast and
+       1.8 V the paths held 2.05 % of the forward charge against 0.34 % at
+       the pin.
+     - high
+     - ``reverse_pct`` is the sum of the backward charge of each conduction
+       path, read by a 0 V ammeter on every conduction device of a bench
+       copy of the netlist. The forward switch is L 0.18 um, whose open
+       leakage is under 1 nA, which brought the sum to 1.67 %.
+     - ``efficiency`` and ``rated`` print the split
+       (``reverse_forward_a_pct`` to ``reverse_bridge_pct``) and the pin
+       figure beside ``reverse_pct``; ``tests/test_measure.py`` and
+       ``tests/test_conduction_probes.py``.

@@ -69,7 +69,7 @@ def read_thresholds(path):
     blocks = json.loads(Path(path).read_text())["blocks"]
     result = {}
     for kind, sign in (("forward", 1.0), ("clamp", -1.0)):
-        for name in ("threshold_mv", "static_threshold_mv"):
+        for name in ("threshold_mv", "trip_threshold_mv"):
             values = blocks[kind][name]
             if len(values) != CODES:
                 raise ValueError(f"{path}: {kind} {name} holds {len(values)} codes")
@@ -107,7 +107,7 @@ def threshold_plot(thresholds, output):
     codes = list(range(CODES))
     for kind in ("forward", "clamp"):
         line, = axes.plot(codes, thresholds[(kind, "threshold_mv")], "o-", lw=1, ms=3, label=f"{kind}, at the rated slope")
-        axes.plot(codes, thresholds[(kind, "static_threshold_mv")], "--", lw=1, color=line.get_color(), label=f"{kind}, static")
+        axes.plot(codes, thresholds[(kind, "trip_threshold_mv")], "--", lw=1, color=line.get_color(), label=f"{kind}, static trip point")
     axes.axhline(0.0, color="black", lw=0.5)
     axes.set(xlabel="trim code", ylabel="threshold, early side positive (mV)")
     axes.set_title("Threshold against trim code, tt, forward core extracted (bench model_curves)", fontsize=9)

@@ -72,7 +72,7 @@ def test_offsets_need_every_figure_and_seed(tmp_path):
 
 def test_thresholds_are_early_positive(tmp_path):
     blocks = {kind: {"threshold_mv": [float(code) for code in range(16)],
-                     "static_threshold_mv": [float(code) + 1 for code in range(16)]} for kind in ("forward", "clamp")}
+                     "trip_threshold_mv": [float(code) + 1 for code in range(16)]} for kind in ("forward", "clamp")}
     path = tmp_path / "model.json"
     path.write_text(json.dumps({"blocks": blocks}))
     result = pd.read_thresholds(path)

@@ -118,6 +118,8 @@ def test_takeover_after_counts_cycles_and_rail_rise():
     assert result["edges_min"] == 2 and result["edges_max"] == 2
     # 5 V/s over two periods between the first and last windows
     assert result["rise_v"] == pytest.approx(20e-3, rel=1e-3)
+    # the last window is 13.5 to 15.5 ms, whose mean rail is 1.0725 V
+    assert result["rail_v"] == pytest.approx(1.0725, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", ["forward_a", "clamp_b"])
