@@ -349,12 +349,15 @@ END_BELOW     = 1e-6
 
 # The static trip point is read at 1/8 of the rated slope. The delay is
 # constant over slopes (runs at 1, 1/2, 1/4 and 1/16 of it), so the reading
-# carries 1/8 of the delay term, about 0.05 mV.
-STATIC_DIVIDE = 8
-STATIC_LEAD   = 0.8e-3
-STATIC_SPREAD = 0.6e-3
-NOMINAL_DELAY = {"forward": 4.3e-6, "clamp": 1.5e-6}
-CODE_MID      = 8
+# carries 1/8 of the delay term, about 0.05 mV. At slow a switch opened
+# before the first lead had run, so a trip point missed that way is read
+# again with the wide lead.
+STATIC_DIVIDE    = 8
+STATIC_LEAD      = 0.8e-3
+STATIC_WIDE_LEAD = 2.4e-3
+STATIC_SPREAD    = 0.6e-3
+NOMINAL_DELAY    = {"forward": 4.3e-6, "clamp": 1.5e-6}
+CODE_MID         = 8
 
 
 def predicted(core, code, readings):
@@ -391,12 +394,13 @@ def rated_window(threshold, spread, ohm):
     return slow + CLOSE_ABOVE, slow, opening - spread / ohm - END_BELOW
 
 
-def static_window(threshold, ohm):
-    """(high, slow, low) of a slow ramp through a static trip point. A late
-    trip point is reached by a fast fall from a forward current, because
-    the switch must close onto forward current first."""
+def static_window(threshold, ohm, lead=STATIC_LEAD):
+    """(high, slow, low) of a slow ramp through a static trip point, which
+    the ramp passes lead (V) after it starts. A late trip point is reached
+    by a fast fall from a forward current, because the switch must close
+    onto forward current first."""
     opening = threshold / ohm
-    slow = opening + STATIC_LEAD / ohm
+    slow = opening + lead / ohm
     return max(slow, LEAST_CURRENT) + CLOSE_ABOVE, slow, opening - STATIC_SPREAD / ohm
 
 
@@ -456,15 +460,29 @@ class Sample:
 
     def static(self, codes):
         """One slow ramp on every fixture through the static trip point
-        expected from its reading at the rated slope."""
-        windows = {}
-        for core in self.cores:
-            threshold = early_sign(core[0]) * self.readings[(core, codes[core])].value
-            ohm = resistance(core, self.readings)
-            windows[core] = (codes[core], static_window(threshold + NOMINAL_DELAY[core[0]] * RATED_RATE * ohm, ohm))
-        data, starts = self._run(windows, RATED_RATE / STATIC_DIVIDE)
-        for core in self.cores:
-            self.statics[core] = opening(data["time"], sensed(data, core), closed(data, core), starts[core])
+        expected from its reading at the rated slope. A switch that opens
+        before the ramp has run long enough for a reading is read once more
+        on a ramp with a longer lead."""
+        pending = list(self.cores)
+        for lead in (STATIC_LEAD, STATIC_WIDE_LEAD):
+            windows = {}
+            for core in self.cores:
+                threshold = early_sign(core[0]) * self.readings[(core, codes[core])].value
+                ohm = resistance(core, self.readings)
+                windows[core] = (codes[core], static_window(threshold + NOMINAL_DELAY[core[0]] * RATED_RATE * ohm, ohm, lead))
+            data, starts = self._run(windows, RATED_RATE / STATIC_DIVIDE)
+            missed = []
+            for core in pending:
+                try:
+                    self.statics[core] = opening(data["time"], sensed(data, core), closed(data, core), starts[core])
+                except ValueError as error:
+                    if lead == STATIC_WIDE_LEAD:
+                        raise
+                    print(f"{self.label}: {name(core)} code {codes[core]:2d}: no static reading ({error})")
+                    missed.append(core)
+            pending = missed
+            if not pending:
+                return
 
 
 # ============================================================================

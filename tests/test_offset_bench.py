@@ -196,6 +196,13 @@ def test_rated_window_spans_the_lead_and_the_spread():
     assert slow == cf.LEAST_CURRENT and low < -14e-3 / 600.0 < slow
 
 
+def test_static_window_lead_moves_the_start_only():
+    _, slow, low = cf.static_window(2e-3, 500.0)
+    _, wide_slow, wide_low = cf.static_window(2e-3, 500.0, cf.STATIC_WIDE_LEAD)
+    assert wide_slow - slow == pytest.approx((cf.STATIC_WIDE_LEAD - cf.STATIC_LEAD) / 500.0)
+    assert wide_low == pytest.approx(low)
+
+
 def test_static_window_closes_on_forward_current_at_a_late_trip_point():
     high, slow, low = cf.static_window(5e-3, 500.0)
     assert slow == pytest.approx((5e-3 + cf.STATIC_LEAD) / 500.0)
