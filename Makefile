@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all setup tables typical coldstart quiescent bias reference crossings corners plots layout layout-plot model offset-run datasheet test signoff clean
+.PHONY: all setup tables typical coldstart quiescent bias reference crossings start-load corners plots layout layout-plot model offset-run datasheet test signoff clean
 
 all: test signoff
 
@@ -50,6 +50,16 @@ bias: layout
 # because each run empties the bench's folder
 reference: layout
 	for corner in tt slow fast; do signoff sim benches/studies.toml reference --corner $$corner || exit 1; done
+
+# heaviest start-up load and the load that holds 1.2 V once active, kept in
+# build/start_load/
+start-load: layout
+	rm -rf build/start_load && mkdir -p build/start_load
+	for corner in tt slow fast; do \
+	  signoff sim benches/studies.toml start_load --corner $$corner || exit 1; \
+	  cp build/signoff/studies.sim.start_load/spec/start_load/$$corner/command.log build/start_load/$$corner.log || exit 1; \
+	done
+	signoff sim benches/studies.toml held_rail --corner slow
 
 # range crossings, written to doc/corners.rst
 crossings: layout
