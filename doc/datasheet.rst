@@ -81,7 +81,7 @@ The top cell ``rectifier`` has the pins below. The trim pins are static.
      - high enables active mode once the bias is ready, low leaves the passive bridge alone with the bias off
    * - ``trim_forward_a[3:0]``, ``trim_forward_b[3:0]``, ``trim_clamp_a[3:0]``, ``trim_clamp_b[3:0]``
      - digital in
-     - comparator trim codes, 0 for the latest turn-off and 15 for the earliest
+     - comparator trim codes, 0 for the latest turn-off and 15 for the earliest; bit 3 is low-active, so a part with every pin low runs at mid code 8
 
 4. Electrical characteristics
 =============================
@@ -250,6 +250,50 @@ The limits below hold for every use of the IP.
      - 0 to 70 C
    * - Source
      - rated 50 uA peak at 500 Hz, 2 nF, 1 Mohm
+   * - Load for a start from 0 V
+     - at least 44.4 kohm (slow), 41.5 kohm (tt), 37.2 kohm (fast)
+
+The bridge starts from 0 V only while the passive rail into the load passes
+the wake level of the bias. The heaviest load into which it starts was
+found at each corner by the ``start_load`` study (``make start-load``,
+``signoff sim benches/studies.toml start_load --corner C`` on commit
+"Close the threshold-reading item on the fixture evidence", schematic
+blocks with the forward cores extracted). Each step of its bisection
+starts 30 mV under the wake level and counts as a start when ``ready``
+rises within 30 ms and stays high. The load that holds 1.2 V once the
+bridge is active is 47.2 kohm at slow (25.40 uA into a rail held at
+1.2 V, ``held_rail`` study, same commit), so every load of the rail range
+starts at every corner. The wake and sleep levels on ``vdd`` are given
+below, from ``bias_startup`` (20 ms supply ramp, bias alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake level
+     - Sleep level
+     - Heaviest start-up load
+     - Lightest load that fails
+   * - slow
+     - 1.013 V
+     - 0.922 V
+     - 44.4 kohm
+     - 43.8 kohm
+   * - tt
+     - 0.975 V
+     - 0.875 V
+     - 41.5 kohm
+     - 40.9 kohm
+   * - fast
+     - 0.905 V
+     - 0.797 V
+     - 37.2 kohm
+     - 36.7 kohm
+
+At slow the margin between the load that holds 1.2 V and the heaviest
+start-up load is about 6 %. Below the sleep level the drivers hold every
+switch open, and the bridge takes over again once the passive path has
+lifted the rail past the wake level (``restart``, section 4).
 
 The IP has no protection of its own against a rail above 1.8 V. That is
 left to the regulator that follows, and the load must keep the rail at or
@@ -267,6 +311,18 @@ the 2 us average of the ``vrect`` current, where a dip below -1 uA reads
 late. The kept code is one above the highest code that read late. At
 nominal devices the procedure picks code 8 on all four comparators.
 
+Bit 3 of each trim word is low-active, so the pins of an unprogrammed part
+(every pin low) set mid code 8. Pins 1000 set code 0 and pins 0111 code 15.
+A late code locks a pair under a weak source. With every comparator at
+code 0 and a 15 uA source, the reverse drop (15 uA through about 650 ohm)
+never reaches the late threshold of code 0 (about 14 mV), so the pair
+stays closed and the rail discharges through it (``latest_codes_weak``,
+open in ``signoff/pending``). The trim procedure never leaves a comparator
+late, and an unprogrammed part at code 8 runs under that source at every
+corner (``unprogrammed_weak``), but a part whose mismatch places its
+pair more than Ip x Ron late at code 8 can lock under a weak source until
+it is trimmed.
+
 7. Loss model
 =============
 
@@ -278,10 +334,13 @@ half cycle carries 2 Ip/w, of which 2 Cp Vrect swings the piezo and the
 piezo resistance takes its share. Conduction loss is the on-resistance of
 the conducting pair times the mean square of the terminal current, control
 loss is the rail times the quiescent current, and a turn-on late by the
-delay costs half of Cp times the square of the overshoot. The pair's first
-switch to open sets the current at the opening, its threshold over its
+delay costs half of Cp times the square of the overshoot. Each code has its
+static trip point and its turn-off delay apart. The pair's first switch to
+open sets the current at the opening, its static trip point over its
 on-resistance less the fall of the current during its turn-off delay, and
-that current gives the early tail or the late reverse charge.
+that current gives the early tail or the late reverse charge. The model has
+no term for the leakage of the passive bridge, which the transistor runs
+count as reverse charge at fast (section 8).
 
 The model runs the same two-pass trim on its own sign of the reverse
 current, and a transistor run of the whole rectifier at the model's codes
@@ -325,12 +384,14 @@ show in the rail rather than in a loss.
    * - Load
      - 35.4 uW
 
-The block runs give the parameters below at tt (``model`` bench). The
-thresholds at code 8 are the sensed voltage at the opening, with the early
-side positive. The clamp's delay is negative because its driver trips
-before the comparator output reaches mid-supply, where the static
-switching point is read, so only the sum of threshold and delay has a
-meaning of its own.
+The block runs give the parameters below at tt (``model_curves`` bench at
+tt, outside CI, on commit "Read a static trip point once more with a longer
+lead when the switch opens too early for a reading", forward core
+extracted). The thresholds at code 8 are the sensed voltage at the
+opening, with the early side positive. The static trip point is read at
+the gate edge on a ramp at one eighth of the rated slope, and the turn-off
+delay is the difference from the threshold at the rated slope divided by
+the slope of the sensed drop.
 
 .. list-table::
    :header-rows: 1
@@ -339,14 +400,17 @@ meaning of its own.
      - Forward
      - Clamp
    * - On-resistance at a 1.5 V rail, 30 uA
-     - 610 ohm
+     - 644 ohm
      - 500 ohm
    * - Threshold at code 8, current falling at 0.157 uA/us
-     - +0.6 mV
-     - -0.1 mV
-   * - Turn-off delay after the static switching point, same ramp
-     - 22.3 us
-     - -13.6 us
+     - +0.61 mV
+     - -0.08 mV
+   * - Static trip point at code 8
+     - +0.99 mV
+     - +0.04 mV
+   * - Turn-off delay at code 8, current falling at 0.157 uA/us
+     - 4.1 us
+     - 1.6 us
    * - Turn-on delay, terminal rising at 20 mV/us
      - 1.1 us
      - 0.7 us
@@ -374,12 +438,15 @@ forward cores extracted, at each end of the sweep (``make model``).
 .. image:: efficiency_source.png
 
 The table below sets the model beside the transistor end points of the
-curves (bench ``model_curves``, forward cores extracted). The model holds
-within 0.6 points at tt and slow. At fast it reads 1.2 to 2.4 points high,
-where the transistors show 0.14 to 0.23 % of reverse charge at the model's
-codes (code 9 on every comparator) and the model none. At fast and 42 uA
-the transistor rail settles at 1.19 V, just under the range, because the
-model's rail there is 1.21 V.
+curves (bench ``model_curves`` at each corner, outside CI, on commit "Read a
+static trip point once more with a longer lead when the switch opens too
+early for a reading", forward cores extracted). The model holds within
+0.6 points at tt and slow. At fast it reads 1.0 to 2.0 points high. There
+the transistors count 1.0 to 1.4 % of reverse charge at the model's codes
+(code 9 on every comparator), most of it leakage of the passive bridge
+from the rail into the low terminal, for which the model has no term. At
+fast and 42 uA the transistor rail settles at 1.193 V, just under the
+range, where the model's rail is 1.216 V.
 
 .. list-table::
    :header-rows: 1
@@ -392,45 +459,47 @@ model's rail there is 1.21 V.
      - fast model
      - fast transistors
    * - Rail held at 1.2 V
-     - 91.55 %
-     - 91.44 %
-     - 90.96 %
-     - 91.02 %
-     - 91.88 %
-     - 90.73 %
+     - 91.22 %
+     - 91.16 %
+     - 90.62 %
+     - 90.75 %
+     - 91.57 %
+     - 90.55 %
    * - Rail held at 1.8 V
-     - 94.24 %
-     - 93.69 %
-     - 94.50 %
-     - 94.07 %
-     - 93.93 %
-     - 91.56 %
+     - 94.22 %
+     - 93.67 %
+     - 94.49 %
+     - 94.05 %
+     - 93.88 %
+     - 91.87 %
    * - 42 uA into 60 kohm
-     - 91.90 %
-     - 91.48 %
      - 91.64 %
-     - 91.33 %
-     - 91.96 %
-     - 90.23 %
+     - 91.24 %
+     - 91.38 %
+     - 91.12 %
+     - 91.72 %
+     - 90.12 %
    * - 60 uA into 60 kohm
-     - 94.55 %
-     - 94.12 %
-     - 94.69 %
-     - 94.35 %
-     - 94.34 %
-     - 92.61 %
+     - 94.51 %
+     - 94.10 %
+     - 94.68 %
+     - 94.33 %
+     - 94.28 %
+     - 92.78 %
    * - 50 uA into 60 kohm (rated)
-     - 93.53 %
-     - 93.13 %
-     - 93.59 %
-     - 93.26 %
-     - 93.38 %
-     - 91.71 %
+     - 93.42 %
+     - 93.03 %
+     - 93.51 %
+     - 93.19 %
+     - 93.25 %
+     - 91.75 %
 
 The threshold of each comparator kind against its code, from the block runs
-at tt, is shown below. The static threshold is the comparator's own
-switching point under a slow ramp, and the other curve is read where the
-switch opens under a current that falls at the rated source's 0.157 uA/us.
+at tt, is shown below. The static trip point is read where the switch
+opens under a ramp at one eighth of the rated slope, and the other curve
+where it opens under a current that falls at the rated source's
+0.157 uA/us. The gap between them is the turn-off delay times the slope of
+the sensed drop.
 
 .. image:: threshold_code.png
 
