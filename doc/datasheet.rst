@@ -19,9 +19,11 @@ switch. Each comparator has a 4-bit binary current trim, set at production
 test through pins. A passive bridge of low-threshold devices carries the
 rail from 0 V until a beta-multiplier bias wakes the comparators.
 
-At the rated source into 60 kohm the rail settles at 1.445 V and the bridge
-converts 93.1 % of the power into its terminals, with both forward cores
-simulated from their drawn and extracted layout.
+At the rated source into 60 kohm the rail settles at 1.446 V and the bridge
+converts 93.0 % of the power into its terminals, with both forward cores
+simulated from their drawn and extracted layout and every other block from
+its schematic. The bridge starts from 0 V into every load that holds the
+rail at 1.2 V or more once it is active.
 
 2. Block diagram
 ================
@@ -86,131 +88,144 @@ The top cell ``rectifier`` has the pins below. The trim pins are static.
 4. Electrical characteristics
 =============================
 
-The table below holds every row of the specification. Unless a row names
-another run, the transistor figures come from the clean-clone CI run
+The table below holds every row of the specification and the project's
+start-up and weak-source rows. Unless a row names another run, the
+transistor figures come from the clean-clone CI run
 (``signoff run signoff/rectifier.toml`` and
 ``signoff run signoff/forward_core.toml``) of the commit named in the
 README. The corners are tt (tt, 1.5 V, 27 C), slow (ss, 1.2 V, 0 C, high
 resistors and capacitors) and fast (ff, 1.8 V, 70 C, low resistors and
-capacitors). The extracted column has both forward cores simulated from
-their drawn layout and every other block as schematic. The schematic column
-is from ``signoff sim signoff/rectifier.toml rated --corner tt
---schematic``, and the model column from the ``model`` bench at tt
-(section 7).
+capacitors). In the extracted column both forward cores are simulated from
+their drawn layout and every other block from its schematic. The model
+column is from the ``model`` bench at tt (section 7), in the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 12 10 12 10 14
+   :widths: 28 26 14 16 10 12
 
    * - Parameter
      - Conditions
      - Limit
-     - Schematic
      - Extracted
      - Model
      - Run
    * - Efficiency, rated point
      - rated source into 60 kohm, after trim, tt
      - at least 70 % (stretch 80 %)
-     - 93.12 %
-     - 93.13 %
-     - 93.53 %
+     - 93.03 %
+     - 93.42 %
      - ``rated``, ``model``
    * - Rail, rated point
      - as above, rail settled, every corner
      - 1.2 to 1.8 V
-     - 1.445 V (tt)
-     - 1.429 to 1.450 V
+     - 1.431 to 1.450 V
      - 1.457 V (tt)
      - ``rated``, ``model``
    * - Rail after cold start
      - from 0 V into 60 kohm, 100 ms, tt
      - 1.2 to 1.8 V
-     -
-     - 1.421 V
+     - 1.424 V
      -
      - ``typical``
    * - Efficiency, held rail
      - rail held at 1.2 V and 1.8 V, every corner, after trim at 27 C
      - at least 55 %
+     - 90.54 % worst (fast, 1.2 V)
      -
-     - 90.73 % worst (fast, 1.2 V)
-     - 90.96 % worst (slow, 1.2 V)
-     - ``efficiency``, ``model_curves``
+     - ``efficiency``
    * - Reverse charge
-     - as above, share of the forward charge a cycle
+     - as above, sum over the conduction paths, share of the forward charge a cycle
      - at most 2 %
-     - 0.0017 % (tt, rated)
-     - 0.331 % worst (fast, 1.8 V)
+     - 1.66 % worst (fast, 1.8 V)
      - 0 % (tt, rated)
      - ``efficiency``, ``model``
    * - Gate edges a cycle
      - every switch, corner and held rail
      - exactly 2
-     -
      - 2
      -
      - ``efficiency``
    * - Trimmed offset
-     - every comparator, 20 seeds, tt
+     - turn-off threshold of every comparator, 20 seeds, tt
      - at most 3 mV
-     -
-     - 1.65 mV worst (seed 18)
+     - 1.53 mV worst (seed 11)
      -
      - ``offset``
    * - Trimmed offset, drawn core
      - extracted forward core in a half-bridge fixture, 20 seeds, tt
      - at most 3 mV
-     -
-     - 1.71 mV worst (seed 18)
+     - 0.86 mV worst (seed 7)
      -
      - ``core_trim``
    * - Offset sigma before trim
      - forward a, forward b, clamp a, clamp b, code 8, 20 seeds, tt
      - reported
-     -
-     - 1.65, 1.99, 1.34, 1.27 mV
+     - 1.66, 1.75, 1.23, 0.80 mV
      -
      - ``offset``
    * - Sigma over the trim half range
      - as above
      - at most 0.25
-     -
-     - 0.114, 0.137, 0.127, 0.120
+     - 0.117, 0.121, 0.117, 0.077
      -
      - ``offset``
    * - Quiescent current
      - bias, comparators and drivers at idle, 1.8 V, tt
      - at most 1.5 uA
-     -
      - 0.875 uA
      - 0.875 uA (block run)
      - ``quiescent``, ``model``
    * - Passive rail
      - from 0 V into 120 kohm, ``en`` low, slow
      - at least 1.2 V
-     -
      - 1.300 V at the stop
      -
      - ``coldstart``
    * - Takeover
      - from 0 V into 120 kohm, ``en`` high, slow
      - every switch once a cycle
-     -
-     - met
+     - met, 10 cycles
      -
      - ``coldstart``
+   * - Start into the heaviest load
+     - from 0 V into 48 kohm, slow
+     - rail passes 1.2 V, every switch once a cycle
+     - ``ready`` at 1.009 V, rail 1.212 V, 27 cycles
+     -
+     - ``heavy_start``
+   * - Restart after a 20 ms source gap
+     - rated source into 60 kohm, tt and slow
+     - ``ready`` falls and rises, every switch once a cycle
+     - met, lowest rail 0.695 V (tt), 0.698 V (slow)
+     -
+     - ``restart``
+   * - Wake level
+     - 20 ms supply ramp, every corner
+     - at most 1.04 V
+     - 1.013 V (slow), 0.975 V (tt), 0.905 V (fast)
+     -
+     - ``bias_startup``
+   * - Unprogrammed part, weak source
+     - every trim pin low, 15 uA, rail held at 1.4 V, every corner
+     - every switch once a cycle
+     - met
+     -
+     - ``unprogrammed_weak``
+   * - Latest code, weak source
+     - every comparator at code 0, 15 uA, rail held at 1.4 V, tt
+     - every switch once a cycle
+     - not met: forward a and clamp b stay closed (open item)
+     -
+     - ``latest_codes_weak``
    * - Bias start-up
      - supply ramps of 20 ms and 10 us, every corner
      - starts
-     -
      - starts
      -
      - ``bias_startup``
    * - Bias loop gain margin
      - every corner
      - above 0 dB
-     -
      - 7.28 dB worst (fast)
      -
      - ``bias_loop``
@@ -218,19 +233,70 @@ is from ``signoff sim signoff/rectifier.toml rated --corner tt
      - efficiency at the rated point, tt
      - at most 3 pp
      -
-     -
-     - 0.41 pp
+     - 0.40 pp
      - ``model``
    * - Trim misses of the model
      - codes the model picks and the transistors reject, tt
      - none (stretch)
      -
-     -
      - none
      - ``model``
 
+The reverse charge is the sum of the backward charge of each conduction
+path (each forward switch, each clamp and the passive bridge), read by an
+ammeter on every conduction device in a copy of the netlist that the bench
+writes. A late pair's tail passes through both switches of the pair and is
+counted in each, so the sum is conservative. The split of the worst case
+is given below, from the same run, beside the figure read at the rail
+pin, which nets the leaks against the forward current of the other
+terminal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (``efficiency``, fast, 1.8 V)
+     - Backward charge
+   * - Forward switch a, b
+     - 0.050 %, 0.044 %
+   * - Clamp a, b
+     - 0.057 %, 0.064 %
+   * - Passive bridge
+     - 1.444 %
+   * - Sum (``reverse_pct``)
+     - 1.657 %
+   * - Rail pin, netted (``reverse_pin_pct``)
+     - 0.332 %
+
+Most of it is leakage of the passive bridge's low-threshold devices from
+the rail into the low terminal at 70 C. With the rated source the sum is
+1.16 % at fast, and with a 15 uA source into a rail held at 1.4 V the
+bridge's share alone is 7.6 % at fast (``unprogrammed_weak``), which no row
+bounds.
+
+The turn-off threshold that the offset row judges is the static trip point
+plus the turn-off delay times the slope of the sensed drop. The table
+below gives the three after trim over the 20 seeds at tt, early side
+positive, with the current falling at the rated 0.157 uA/us, as mean and
+range over both comparators of a type (``offset``, same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - After trim, 20 seeds, tt
+     - Forward
+     - Clamp
+   * - Static trip point
+     - +0.56 mV (-0.23 to +1.93)
+     - +0.37 mV (-0.39 to +1.56)
+   * - Turn-off delay
+     - 4.17 us (3.72 to 4.63)
+     - 1.59 us (1.32 to 1.91)
+   * - Turn-off threshold
+     - +0.16 mV (-0.63 to +1.53)
+     - +0.25 mV (-0.52 to +1.42)
+
 The drawn forward core has zero Magic DRC errors and matches its schematic
-in netgen LVS, and it covers 1104 um2 (48 x 23 um).
+in netgen LVS, and it covers 1115 um2 (48.6 x 23.0 um).
 
 5. Operating limits
 ===================
@@ -345,7 +411,7 @@ count as reverse charge at fast (section 8).
 The model runs the same two-pass trim on its own sign of the reverse
 current, and a transistor run of the whole rectifier at the model's codes
 checks it. At tt the model and the transistors agree within the figures
-below.
+below (``model`` bench in the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -354,14 +420,14 @@ below.
      - Model
      - Transistors
    * - Efficiency
-     - 93.53 %
-     - 93.13 %
+     - 93.42 %
+     - 93.03 %
    * - Rail
      - 1.457 V
-     - 1.445 V
+     - 1.446 V
    * - Reverse charge
      - 0 %
-     - 0.0017 %
+     - 0.0095 %
    * - Codes (forward a, b, clamp a, b)
      - 8, 8, 8, 8
      - 8, 8, 8, 8
@@ -376,7 +442,7 @@ show in the rail rather than in a loss.
    * - Loss (tt, rated point)
      - Model
    * - Switch conduction
-     - 1.27 uW
+     - 1.31 uW
    * - Control current
      - 1.18 uW
    * - Turn-on overshoot
@@ -515,8 +581,10 @@ The forward core is drawn by ``layout/forward_core.py`` (``make layout``).
 The common-gate pair is a common-centroid quad with dummies, the NMOS units
 of the local diode, the branch sinks and the trim DAC form one array with
 dummies at its edges and every branch spread over it, and the PMOS power
-switch sits in its own guard ring. Every port is labelled on metal in the
-top cell.
+switch (W 8 um, L 0.18 um, two fingers) sits in its own guard ring. The
+steering pair of bit 3 is drawn with its outer contacts swapped against
+the other bits, which makes that bit low-active. Every port is labelled on
+metal in the top cell.
 
 .. image:: forward_core_layout.png
 

@@ -476,6 +476,16 @@ CPU-minutes, of which the 20-seed ``offset`` bench took 93. ``.ci/run``
 therefore runs the sign-off with four jobs, and the same CI then took 130
 CPU-minutes in 36 minutes.
 
+The offset bench now reads its 20 seeds in one-core fixtures, four to a
+run, in 20 CPU-minutes against 68 on the whole rectifier. With the
+start-up and weak-source rows added, a clean-clone CI with four jobs took
+122 CPU-minutes but 36 minutes of wall time, because the sign-off runs the
+rows in their order and the 8-minute ``heavy_start`` run started last.
+With those rows moved to the front of the project rows, five jobs and the
+drawn core's configuration beside the rectifier, the same benches took
+106 CPU-minutes in 22 minutes. The per-run cost with five runs at once is
+within 2 % of that with four (the runs above).
+
 3. Runs of the first cut
 ========================
 
