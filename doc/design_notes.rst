@@ -481,6 +481,8 @@ run, in 20 CPU-minutes against 68 on the whole rectifier. With the
 start-up and weak-source rows added, a clean-clone CI with four jobs took
 122 CPU-minutes but 36 minutes of wall time, because the sign-off runs the
 rows in their order and the 8-minute ``heavy_start`` run started last.
+That run shared the machine with a run outside CI for its first
+11 minutes, so its CPU time reads high.
 With those rows moved to the front of the project rows, five jobs and the
 drawn core's configuration beside the rectifier, the same benches took
 106 CPU-minutes in 22 minutes. The per-run cost with five runs at once is

@@ -228,8 +228,9 @@ one thread, so the sum stands for its CPU time.
 
 The run before it, of the commit "Add a make target for the start-up load
 studies" with the same benches at four jobs in the old row order, took
-122.2 CPU-minutes and 35.9 minutes, because the heaviest start-up bench
-ran last. The rows of the longest project benches now come first, and
+122.2 CPU-minutes and 35.9 minutes. The heaviest start-up bench ran last
+in it, and for its first 11 minutes it shared the machine with a
+`model_curves` run outside CI, so its CPU time is not a clean measure. The rows of the longest project benches now come first, and
 section 2 of `doc/design_notes.rst` gives the cost of parallel runs.
 `CI_JOBS` sets the number of jobs. On 2 cores the run is expected to take
 about 55 minutes.
