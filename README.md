@@ -153,9 +153,10 @@ them with the row that each must turn from met to failing.
 | `swapped_steering_buses.patch` | the two trim steering buses of the drawn core swapped in the layout script | LVS of `forward_core` |
 
 The clamp diode slip also moves the model. In a run of the `model` bench
-at tt on a patched copy, outside CI, the quiescent current rose to 1.68 uA
-at 1.8 V, the control loss from 1.18 to 2.18 uW, and the model efficiency
-from 93.53 % to 90.59 % (transistors 89.16 %).
+at tt on a patched copy of the commit named in "Results", outside CI, the
+quiescent current rose to 1.68 uA at 1.8 V, the control loss from 1.18 to
+2.18 uW, and the model efficiency from 93.42 % to 90.48 % (transistors
+89.02 %).
 
 ## Use
 
