@@ -127,10 +127,12 @@ Range crossings outside the sign-off corners (ss at 70 C and 1.2 V, ff at
 0 C and 1.8 V, ff at 70 C and 1.2 V, and the resistor and capacitor corner
 against the transistors) are recorded in `doc/corners.rst`, each with the
 command that made it. They were run again outside CI (`make crossings`)
-on the commit "Record the clamp diode slip's effect on the model on this
-design", whose circuits are those of the CI run: 30 runs, 60 rows judged,
-none missed. The integration setting is checked against a run
-with ten times tighter tolerances in section 2 of `doc/design_notes.rst`.
+on the commit "State that the four-job CI run shared the machine", whose
+circuits are those of the CI run: 30 runs, 60 rows judged, none missed.
+The integration setting was checked against a run with ten times tighter
+tolerances (section 2 of `doc/design_notes.rst`) on an earlier design, and
+that reference run was not repeated after the changes recorded in design
+notes 1.26 to 1.32.
 
 Every row that is not met, and every part not built yet, is listed with its
 reason in `signoff/pending`.
