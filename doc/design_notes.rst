@@ -476,6 +476,16 @@ CPU-minutes, of which the 20-seed ``offset`` bench took 93. ``.ci/run``
 therefore runs the sign-off with four jobs, and the same CI then took 130
 CPU-minutes in 36 minutes.
 
+The reference run (``make reference``, one corner a run) was repeated
+after the changes of sections 1.26 to 1.32, on the commit "Name the commit
+of the crossing run and state that the reference run was not repeated".
+The largest gate edge shift was 0.009 us at tt, 0.036 us at slow and
+0.008 us at fast, and the efficiencies differed by 0.007, 0.008 and
+0.013 points, at 1,044, 942 and 1,080 points a cycle against 3,874, 3,203
+and 3,920 for the reference. Its reverse-charge difference (at most
+0.0001 points) is still taken from the rail pin, not from the sum over the
+conduction paths.
+
 The offset bench now reads its 20 seeds in one-core fixtures, four to a
 run, in 20 CPU-minutes against 68 on the whole rectifier. With the
 start-up and weak-source rows added, a clean-clone CI with four jobs took

@@ -129,10 +129,10 @@ against the transistors) are recorded in `doc/corners.rst`, each with the
 command that made it. They were run again outside CI (`make crossings`)
 on the commit "State that the four-job CI run shared the machine", whose
 circuits are those of the CI run: 30 runs, 60 rows judged, none missed.
-The integration setting was checked against a run with ten times tighter
-tolerances (section 2 of `doc/design_notes.rst`) on an earlier design, and
-that reference run was not repeated after the changes recorded in design
-notes 1.26 to 1.32.
+The integration setting is checked against a run with ten times tighter
+tolerances (`make reference`, outside CI), repeated on this design: gate
+edges within 0.036 us and efficiencies within 0.013 points at tt, slow and
+fast (section 2 of `doc/design_notes.rst`).
 
 Every row that is not met, and every part not built yet, is listed with its
 reason in `signoff/pending`.
@@ -183,8 +183,8 @@ The commands below build and check the design.
 `.ci/run` and `make` need ngspice, the SKY130 kit under `$PDK_ROOT` and
 `signoff` on the machine, and install numpy, pytest, matplotlib and gdstk
 from PyPI. On a fresh clone with an empty `HOME`, `make typical` ran to its
-figures in 9.2 minutes (commit "Let every make target build the packages
-and the drawn core that it needs").
+figures in 9.1 minutes (commit "Name the commit of the crossing run and
+state that the reference run was not repeated").
 `make tables` regenerates the gm/ID and delay tables, and `make coldstart`,
 `make quiescent` and `make bias` run single benches. The trim codes are
 pins, so the design has no logic block, and there is no RTL or OpenROAD
