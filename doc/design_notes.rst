@@ -415,6 +415,17 @@ slope. This gives about 4.2 us for the forward comparator and 1.6 us for
 the clamp, constant over slopes from 1/16 of the rated one to the rated
 one, so the delay adds about 0.4 mV and 0.1 mV to the turn-off threshold.
 
+1.33 Static trip point missed at slow
+------------------------------------
+
+The block runs of ``model_curves`` at slow stopped with a switch that
+opened 19.6 us into its slow ramp, short of the 20 us that the line fit
+needs. The slow ramp starts 0.8 mV before the trip point expected from the
+reading at the rated slope and the nominal delay at tt, and at slow the
+trip point lay closer than that. A trip point missed in this way is now
+read once more on a ramp that starts 2.4 mV before it, and the three
+corners of ``model_curves`` then ran to their end points.
+
 2. Simulation cost
 ==================
 
