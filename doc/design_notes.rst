@@ -488,7 +488,7 @@ therefore runs the sign-off with four jobs, and the same CI then took 130
 CPU-minutes in 36 minutes.
 
 The reference run (``make reference``, one corner a run) was repeated
-after the changes of sections 1.26 to 1.32, on the commit "Name the commit
+after the changes of sections 1.26 to 1.33, on the commit "Name the commit
 of the crossing run and state that the reference run was not repeated".
 The largest gate edge shift was 0.009 us at tt, 0.036 us at slow and
 0.008 us at fast, and the efficiencies differed by 0.007, 0.008 and
