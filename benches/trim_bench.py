@@ -21,7 +21,6 @@ PERIOD         = 2e-3
 RATED_LOAD     = 60e3
 RAIL_CAP       = 470e-9 + 20e-12
 HOLD_RESISTOR  = 100.0
-OPEN_RESISTOR  = 1e12
 TRIM_TEMP      = 27.0
 TRIM_RAIL      = 1.5
 STEP_CYCLES    = 1.3
@@ -52,7 +51,7 @@ def pin(core, bit):
 # Deck
 # ============================================================================
 def held(mode):
-    return mode in ("efficiency", "offset", "release", "unprogrammed", "weak")
+    return mode in ("efficiency", "release", "unprogrammed", "weak")
 
 
 def deck(mode, header, netlist, terminal_caps=None, probes=()):
@@ -71,10 +70,6 @@ def deck(mode, header, netlist, terminal_caps=None, probes=()):
     caps = ""
     if terminal_caps:
         caps = f"cterm_a  ina 0 {terminal_caps[0]:g}\ncterm_b  inb 0 {terminal_caps[1]:g}\n"
-    if mode == "offset":
-        # tester pins, open until a ramp is set
-        for side in ("a", "b"):
-            caps += f"vtest_{side}  tester_{side} 0 pwl(0 0 1 0)\nrtest_{side}  tester_{side} in{side} {OPEN_RESISTOR:g}\n"
     return f"""* trim bench, {mode}
 .include {header}
 .include {netlist}
@@ -111,12 +106,7 @@ class Bench:
     def __init__(self, mode, folder, terminal_caps=None):
         self.mode = mode
         self.session = Session(echo=False)
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        self.paths = {}
-        # the offset readings need no split, and the ammeters would only
-        # add vectors to its twenty seeds
-        if mode != "offset":
-            netlist, self.paths = probed_netlist(folder, netlist)
+        netlist, self.paths = probed_netlist(folder, os.environ["SIGNOFF_NETLIST"])
         path = folder / f"{mode}.sp"
         path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], netlist, terminal_caps,
                              conduction_probes.vectors(self.paths)))
@@ -135,17 +125,6 @@ class Bench:
 
     def set_piezo(self, peak):
         self.session.command(f"alter @i.xpiezo.ip[sin] = [ 0 {peak:g} {1 / PERIOD:g} ]")
-
-    def set_piezo_charge(self, volts):
-        # ina - inb at the start of each run
-        self.session.command(f"alter @c.xpiezo.cp[ic] = {volts:g}")
-
-    def set_tester(self, side, resistance, points=(0.0, 0.0, 1.0, 0.0)):
-        """Drive terminal side through resistance from a piecewise-linear
-        source (time, volts, time, volts, ...)."""
-        values = " ".join(f"{value:g}" for value in points)
-        self.session.command(f"alter @vtest_{side}[pwl] = [ {values} ]")
-        self.session.command(f"alter rtest_{side} = {resistance:g}")
 
     def set_rail(self, rail):
         # every run starts with the board capacitor charged to the preset
