@@ -76,7 +76,7 @@ XDP1  x1   vss   xr   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2.5     ad=0.12
 XDP2  x2   vss   x1   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XDP3  x3   vss   x2   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XDP4  x    vss   x3   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=2.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts three of four, about 0.08 V of hysteresis
+XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts three of four, 90 to 110 mV of hysteresis
 XDN   x    vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.2  l=10      ad=0.348  as=0.348  pd=2.98  ps=2.98   $ one unit finger, 10 nA threshold current
 XDS   x    s     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds x low during start-up
 XDE   x    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
