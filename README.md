@@ -28,7 +28,9 @@ code 8.
 The figures below come from the clean-clone CI run of the commit "Run the
 sign-off five jobs at a time with the longest project rows first and the
 drawn core beside it; datasheet start-up, trim decoding and model
-sections" (`signoff run`), unless a row names another run. In that run the
+sections" (`signoff run`), unless a row names another run. The final
+clean-clone CI run, of the commit "State the measured hysteresis beside
+the wake stack", printed the same value for every row. In that run the
 two forward cores are simulated from their drawn and extracted layout and
 every other block from its schematic.
 
@@ -206,29 +208,31 @@ flow.
 ## CI time
 
 `.ci/run` on a clean clone with an empty `HOME`, measured with
-`/usr/bin/time` for the commit named in "Results", took 22.3 minutes of
-wall time and 105.5 CPU-minutes (6,286 s user and 43 s system) on 8 cores.
-The rectifier was signed off five jobs at a time, with the drawn core's
-configuration beside it on one job. It ended in `SIGNOFF OPEN`, with
-`latest_codes_weak_release` as the only failing row, which is on the
-pending list, and `forward_core` ended in `SIGNOFF PASS`. The table below
-splits the time by bench. Each figure is the sum of the wall times of the
-bench's runs, read from the run folders of that run, and each run holds
-one thread, so the sum stands for its CPU time.
+`/usr/bin/time`, took 21.9 minutes of wall time and 102.8 CPU-minutes
+(6,125 s user and 41 s system) on 8 cores for the commit "State the
+measured hysteresis beside the wake stack", and 22.3 minutes and
+105.5 CPU-minutes for the commit named in "Results". The rectifier was
+signed off five jobs at a time, with the drawn core's configuration beside
+it on one job. It ended in `SIGNOFF OPEN`, with `latest_codes_weak_release`
+as the only failing row, which is on the pending list, and `forward_core`
+ended in `SIGNOFF PASS`. The table below splits the final run's time by
+bench. Each figure is the sum of the wall times of the bench's runs, read
+from the run folders, and each run holds one thread, so the sum stands for
+its CPU time.
 
 | Work | Minutes |
 |---|---|
-| `offset`, 20 seeds in one-core fixtures at tt | 20.1 |
-| `typical` at tt and fast | 19.1 |
-| `efficiency` at 3 corners and 2 rails | 19.0 |
-| `rated` at 3 corners | 13.7 |
-| `heavy_start` at slow | 8.4 |
-| `model` at tt | 4.8 |
-| `coldstart` at slow | 4.3 |
-| `restart` at tt and slow | 4.1 |
-| `core_trim`, 20 seeds of the extracted core | 3.9 |
-| fixed-code, unequal-terminal, twin-release and weak-source benches | 9.3 |
-| `quiescent`, bias benches, planted faults, tests, layout, DRC, LVS and extraction | 0.5 |
+| `efficiency` at 3 corners and 2 rails | 19.6 |
+| `offset`, 20 seeds in one-core fixtures at tt | 19.3 |
+| `typical` at tt and fast | 18.9 |
+| `rated` at 3 corners | 13.5 |
+| `heavy_start` at slow | 7.7 |
+| `model` at tt | 4.5 |
+| `restart` at tt and slow | 4.0 |
+| `coldstart` at slow | 3.8 |
+| `core_trim`, 20 seeds of the extracted core | 3.4 |
+| fixed-code, unequal-terminal, twin-release and weak-source benches | 9.1 |
+| `quiescent`, bias benches, planted faults, tests, layout, DRC, LVS and extraction | 0.3 |
 
 The run before it, of the commit "Add a make target for the start-up load
 studies" with the same benches at four jobs in the old row order, took
