@@ -32,47 +32,38 @@ XLCB   lcb   lcb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=8 ad=0.145 as=0.145
 
 .control
 save v(vdd) v(ready) i(vsup) i(vmfa) i(vmfb) i(vmca) i(vmcb)
-save @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xsp3.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xdr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xkp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ============================================================================
 * 20 ms ramp, hold, ramp down
 * ============================================================================
 * Every run starts from 0 V with uic, so no operating point is relied on. A
 * failed measure keeps its old value, so each one is preset to -1, which no
-* current or voltage here can take, and is checked before use.
+* current or voltage here can take, and is checked before use. Only ports
+* are read, because the devices of a drawn bias are renumbered.
 tran 10u 42m 0 50u uic
 
-let iref_end   = -1
-let iref_early = -1
 let ready_end  = -1
 let vdd_end    = -1
-let i_startup  = -1
 let i_supply   = -1
 let i_fa       = -1
 let i_fb       = -1
 let i_ca       = -1
 let i_cb       = -1
-let i_m3       = -1
-let i_m4       = -1
-let i_x        = -1
-let i_e        = -1
-meas tran iref_end   find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]  at=21.9m
-meas tran iref_early find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]  at=21.4m
-meas tran ready_end  find v(ready)                                            at=21.9m
-meas tran vdd_end    find v(vdd)                                              at=21.9m
-meas tran i_startup  find @m.xdut.xcore.xsp3.msky130_fd_pr__pfet_01v8_lvt[id] at=21.9m
-meas tran i_supply   find i(vsup)                                             at=21.9m
-meas tran i_fa       find i(vmfa)                                             at=21.9m
-meas tran i_fb       find i(vmfb)                                             at=21.9m
-meas tran i_ca       find i(vmca)                                             at=21.9m
-meas tran i_cb       find i(vmcb)                                             at=21.9m
-meas tran i_m3       find @m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id]  at=21.9m
-meas tran i_m4       find @m.xdut.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt[id]  at=21.9m
-meas tran i_x        find @m.xdut.xcore.xdr.msky130_fd_pr__pfet_01v8_lvt[id]  at=21.9m
-meas tran i_e        find @m.xdut.xcore.xkp.msky130_fd_pr__pfet_01v8_lvt[id]  at=21.9m
+let early_fa   = -1
+let early_fb   = -1
+let early_ca   = -1
+let early_cb   = -1
+meas tran ready_end  find v(ready) at=21.9m
+meas tran vdd_end    find v(vdd)   at=21.9m
+meas tran i_supply   find i(vsup)  at=21.9m
+meas tran i_fa       find i(vmfa)  at=21.9m
+meas tran i_fb       find i(vmfb)  at=21.9m
+meas tran i_ca       find i(vmca)  at=21.9m
+meas tran i_cb       find i(vmcb)  at=21.9m
+meas tran early_fa   find i(vmfa)  at=21.4m
+meas tran early_fb   find i(vmfb)  at=21.4m
+meas tran early_ca   find i(vmca)  at=21.4m
+meas tran early_cb   find i(vmcb)  at=21.4m
 
 * wake and sleep
 * The logic has no defined output below about 0.5 V, so the wake crossing is
@@ -87,34 +78,31 @@ if t_low > 0
 end
 meas tran sleep_v find v(vdd) when rr=0 fall=1 from=22m
 
+* The reference is 3.5 times the mean of the four outputs (two of its seven
+* fingers each), and is taken as settled once it moves under 2 % in 0.5 ms.
+let currents = 0
+if i_supply > -0.5 & i_fa > -0.5 & i_fb > -0.5 & i_ca > -0.5 & i_cb > -0.5
+  if early_fa > -0.5 & early_fb > -0.5 & early_ca > -0.5 & early_cb > -0.5
+    let currents = 1
+  end
+end
+let iref_end   = 3.5 * (abs(i_fa) + abs(i_fb) + abs(i_ca) + abs(i_cb)) / 4
+let iref_early = 3.5 * (abs(early_fa) + abs(early_fb) + abs(early_ca) + abs(early_cb)) / 4
 let ok = 0
-if iref_end > 30e-9 & iref_early > 30e-9 & vdd_end > 0 & ready_end > 0.9*vdd_end
+if currents = 1 & iref_end > 30e-9 & iref_early > 30e-9 & vdd_end > 0 & ready_end > 0.9*vdd_end
   if abs(iref_end - iref_early) < 0.02*iref_end
     let ok = 1
   end
 end
-
-* currents at the top of the ramp, with ready asserted
-let currents = 0
-if i_startup > -0.5 & i_supply > -0.5 & i_fa > -0.5 & i_fb > -0.5 & i_ca > -0.5 & i_cb > -0.5
-  if i_m3 > -0.5 & i_m4 > -0.5 & i_x > -0.5 & i_e > -0.5
-    let currents = 1
-  end
-end
-let startup_na = abs(i_startup) * 1e9
-let beta_na    = (abs(i_m3) + abs(i_m4)) * 1e9
-let ready_na   = (abs(i_x) + abs(i_e)) * 1e9
-let block_na   = (abs(i_supply) - abs(i_fa) - abs(i_fb) - abs(i_ca) - abs(i_cb)) * 1e9
-let fa_na      = abs(i_fa) * 1e9
-let ca_na      = abs(i_ca) * 1e9
+let iref_na  = iref_end * 1e9
+let block_na = (abs(i_supply) - abs(i_fa) - abs(i_fb) - abs(i_ca) - abs(i_cb)) * 1e9
+let fa_na    = abs(i_fa) * 1e9
+let ca_na    = abs(i_ca) * 1e9
 
 * the next run opens a new plot, so these results are kept as variables
 set first_ok       = $&ok
-set first_iref     = $&iref_end
+set first_iref     = $&iref_na
 set first_currents = $&currents
-set first_startup  = $&startup_na
-set first_beta     = $&beta_na
-set first_ready    = $&ready_na
 set first_block    = $&block_na
 set first_fa       = $&fa_na
 set first_ca       = $&ca_na
@@ -124,22 +112,41 @@ set first_ca       = $&ca_na
 * ============================================================================
 alterparam ramp = 10u
 reset
-save v(vdd) v(ready) @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vdd) v(ready) i(vmfa) i(vmfb) i(vmca) i(vmcb)
 tran 1u 2m 0 2u uic
 
-let iref_end   = -1
-let iref_early = -1
 let ready_end  = -1
 let vdd_end    = -1
-meas tran iref_end   find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id] at=1.95m
-meas tran iref_early find @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id] at=1.45m
-meas tran ready_end  find v(ready)                                           at=1.95m
-meas tran vdd_end    find v(vdd)                                             at=1.95m
+let i_fa       = -1
+let i_fb       = -1
+let i_ca       = -1
+let i_cb       = -1
+let early_fa   = -1
+let early_fb   = -1
+let early_ca   = -1
+let early_cb   = -1
+meas tran ready_end  find v(ready) at=1.95m
+meas tran vdd_end    find v(vdd)   at=1.95m
+meas tran i_fa       find i(vmfa)  at=1.95m
+meas tran i_fb       find i(vmfb)  at=1.95m
+meas tran i_ca       find i(vmca)  at=1.95m
+meas tran i_cb       find i(vmcb)  at=1.95m
+meas tran early_fa   find i(vmfa)  at=1.45m
+meas tran early_fb   find i(vmfb)  at=1.45m
+meas tran early_ca   find i(vmca)  at=1.45m
+meas tran early_cb   find i(vmcb)  at=1.45m
 
 let ok = 0
-if iref_end > 30e-9 & iref_early > 30e-9 & vdd_end > 0 & ready_end > 0.9*vdd_end
-  if abs(iref_end - iref_early) < 0.02*iref_end
-    let ok = 1
+let iref_end = -1
+if i_fa > -0.5 & i_fb > -0.5 & i_ca > -0.5 & i_cb > -0.5
+  if early_fa > -0.5 & early_fb > -0.5 & early_ca > -0.5 & early_cb > -0.5
+    let iref_end   = 3.5 * (abs(i_fa) + abs(i_fb) + abs(i_ca) + abs(i_cb)) / 4
+    let iref_early = 3.5 * (abs(early_fa) + abs(early_fb) + abs(early_ca) + abs(early_cb)) / 4
+    if iref_end > 30e-9 & iref_early > 30e-9 & vdd_end > 0 & ready_end > 0.9*vdd_end
+      if abs(iref_end - iref_early) < 0.02*iref_end
+        let ok = 1
+      end
+    end
   end
 end
 
@@ -152,24 +159,17 @@ if $first_ok = 1 & ok = 1
 end
 echo "started = $&started"
 
-if $first_iref > -0.5
-  let iref_ramp20ms_na = $first_iref * 1e9
-  echo "iref_ramp20ms_na = $&iref_ramp20ms_na"
-end
-if iref_end > -0.5
-  let iref_ramp10us_na = iref_end * 1e9
-  echo "iref_ramp10us_na = $&iref_ramp10us_na"
-end
-
 if $first_currents = 1
-  echo "startup_branch_na = $first_startup"
-  echo "iq_beta_na = $first_beta"
-  echo "iq_ready_na = $first_ready"
+  echo "iref_ramp20ms_na = $first_iref"
   echo "iq_block_na = $first_block"
   echo "iout_ifa_na = $first_fa"
   echo "iout_ica_na = $first_ca"
 else
   echo "bias_startup: a current measure failed, no current figures"
+end
+if iref_end > -0.5
+  let iref_ramp10us_na = iref_end * 1e9
+  echo "iref_ramp10us_na = $&iref_ramp10us_na"
 end
 .endc
 

@@ -2,21 +2,17 @@
 * bias.spice    Beta-multiplier bias with start-up and ready flag
 * ----------------------------------------------------------------------------
 
-* ============================================================================
-* Core
-* ============================================================================
-* The beta-multiplier loop is closed through port loop (the gate of XM2), which
-* bias ties to vgn. The loop-gain testbench instantiates bias_core directly and
-* opens the loop there.
-.subckt bias_core vdd vss en ready ifa ifb ica icb loop vgn
+.subckt bias vdd vss en ready ifa ifb ica icb
 
-* beta multiplier
+* ============================================================================
+* Beta multiplier
+* ============================================================================
 * XM1 and XM2 are of different flavours, so the resistor sees their threshold
 * step less nUT ln 3.5, about 50 mV. This voltage falls with temperature, which
 * offsets the resistor corner only where ss goes with 0 C and ff with 70 C. At
 * ss and 70 C the reference is about 49 nA, at ff and 0 C about 94 nA.
 XM1   vgn  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ seven 10 nA unit fingers, weak inversion
-XM2   vgp  loop  vr   vss  sky130_fd_pr__nfet_01v8_lvt  w=2.4  l=10      ad=0.696  as=0.696  pd=5.38  ps=5.38   $ lvt, K' = 3.5 sets vr near 50 mV
+XM2   vgp  vgn   vr   vss  sky130_fd_pr__nfet_01v8_lvt  w=2.4  l=10      ad=0.696  as=0.696  pd=5.38  ps=5.38   $ lvt, K' = 3.5 sets vr near 50 mV
 XM3   vgn  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ lvt keeps Vsg near 0.55 V at ss, 1.2 V
 XM4   vgp  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.4  l=10 nf=7 ad=1.392  as=1.392  pd=11.92 ps=11.92  $ matched to XM3
 XR1   vr   r1    vss       sky130_fd_pr__res_high_po    w=0.35 l=120                                             $ 6 x 120 um, about 2,200 squares, 725 kohm
@@ -100,11 +96,4 @@ XOP   ready readyb vdd vdd sky130_fd_pr__pfet_01v8      w=1    l=0.5     ad=0.29
 XON   ready readyb vss vss sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum logic
 XCR   readyb vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                               $ keeps ready low during a 10 us supply ramp
 
-.ends bias_core
-
-* ============================================================================
-* Bias block
-* ============================================================================
-.subckt bias vdd vss en ready ifa ifb ica icb
-Xcore vdd vss en ready ifa ifb ica icb vgn vgn bias_core
 .ends bias
