@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
+from benches import netlist
+
 # ============================================================================
 # Conduction paths
 # ============================================================================
@@ -20,50 +22,12 @@ PATHS = {"xforward_a": "forward_a", "xforward_b": "forward_b", "xclamp_a": "clam
 WIDTH_TOLERANCE = 0.01
 PROBE = "vprobe_"
 
-
-class ProbeError(ValueError):
-    pass
+ProbeError = netlist.NetlistError
 
 
 # ============================================================================
-# Netlist reading
+# Conduction devices
 # ============================================================================
-def _logical_lines(text):
-    """Lines with their continuations joined, each with the index of its first physical line."""
-    joined = []
-    for index, line in enumerate(text.splitlines()):
-        if line.startswith("+") and joined:
-            joined[-1][1] += " " + line[1:].strip()
-        else:
-            joined.append([index, line])
-    return joined
-
-
-def _device(line):
-    """(name, nodes, model, params) of a four-terminal X or M line, else None."""
-    tokens = line.split()
-    if not tokens or tokens[0][0].lower() not in "xm":
-        return None
-    positional = [token for token in tokens[1:] if "=" not in token]
-    params = {}
-    for token in tokens[1:]:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            params[key.lower()] = value
-    if len(positional) != 5 or "fet" not in positional[4].lower():
-        return None
-    return tokens[0], [node.lower() for node in positional[:4]], positional[4].lower(), params
-
-
-def _number(device, params, key):
-    if key not in params:
-        raise ProbeError(f"{device}: no {key}")
-    try:
-        return float(params[key])
-    except ValueError:
-        raise ProbeError(f"{device}: {key}={params[key]} is not a plain number") from None
-
-
 def conduction_devices(text, cell):
     """Conduction devices of a cell in a netlist: (logical line index, name,
     terminal position, terminal, supply, model, w, l)."""
@@ -73,7 +37,7 @@ def conduction_devices(text, cell):
     found = []
     inside = False
     seen = False
-    for number, (_, line) in enumerate(_logical_lines(text)):
+    for number, (_, line) in enumerate(netlist.logical_lines(text)):
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
             if len(words) > 1 and words[1].lower() == cell:
@@ -86,7 +50,7 @@ def conduction_devices(text, cell):
             continue
         if not inside:
             continue
-        device = _device(line)
+        device = netlist.mos(line)
         if device is None:
             continue
         name, (drain, gate, source, _), model, params = device
@@ -94,8 +58,8 @@ def conduction_devices(text, cell):
             if terminal in rule["terminals"] and other in SUPPLY_SIGN:
                 if rule["gate"] is not None and gate != rule["gate"]:
                     continue
-                width = _number(name, params, "w")
-                length = _number(name, params, "l")
+                width = netlist.number(name, params, "w")
+                length = netlist.number(name, params, "l")
                 found.append((number, name, position, terminal, other, model, width, length))
     if not seen:
         raise ProbeError(f"{cell}: no subcircuit in the netlist")
@@ -135,7 +99,7 @@ def check_against_schematic(devices, schematic_devices, cell):
 def top_instances(top_text):
     """Instance name to cell of every conduction cell placed in the top."""
     placed = {}
-    for _, line in _logical_lines(top_text):
+    for _, line in netlist.logical_lines(top_text):
         tokens = line.split()
         if tokens and tokens[0][0].lower() == "x" and tokens[-1].lower() in CELLS:
             placed[tokens[0].lower()] = tokens[-1].lower()
@@ -149,7 +113,7 @@ def probe_netlist(text, cells_folder, top_text, dut="xdut"):
     terminal net, and the paths: name to a list of (sign, [current vectors])
     branches, one a (terminal, supply) pair of the instance."""
     cells_folder = Path(cells_folder)
-    lines = _logical_lines(text)
+    lines = netlist.logical_lines(text)
     inserts = {}
     branches_of_cell = {}
     for cell in CELLS:
