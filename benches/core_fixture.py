@@ -49,8 +49,7 @@ RATED_RATE      = 2 * math.pi * 500.0 * 50e-6
 TAIL_TIME       = 15e-6
 
 # estimated wire loads, as at the top level
-WIRE_LOADS = (("in", 60e-15), ("bias", 20e-15), ("on", 40e-15), ("req", 30e-15),
-              ("out", 5e-15), ("gate", 5e-15))
+WIRE_LOADS = (("on", 40e-15), ("req", 30e-15))
 
 
 def name(core):
@@ -138,7 +137,6 @@ xboard   vrect 0 board
 vsupply  vrect vdd 0
 ren      vdd en 100k
 xbias    vdd 0 en ready {' '.join(ports)} bias
-cw_ready ready 0 40f
 
 * each core with its own driver; the partner is stood in for by a request
 * held high, and no twin or terminal partner takes part

@@ -72,16 +72,9 @@ xdec11   vrect pgnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ============================================================================
 * Metal 1 to 3 over field at about 0.1 fF/um, for the route lengths of a
 * 300 x 300 um floor plan with the cores at the corners and each driver
-* beside its core.
-cw_ina   ina           vss 60f
-cw_inb   inb           vss 60f
-cw_vrect vrect         vss 80f
-cw_vdd   vdd           vss 80f
-cw_ready ready         vss 40f
-cw_bfa   bias_fa       vss 20f
-cw_bfb   bias_fb       vss 20f
-cw_bca   bias_ca       vss 20f
-cw_bcb   bias_cb       vss 20f
+* beside its core. Only the nets between the drivers keep an estimate. The
+* nets of the drawn blocks lost theirs with the drawing, so the routes
+* between blocks carry no load until the top is drawn and extracted.
 cw_ofa   on_forward_a  vss 40f
 cw_ofb   on_forward_b  vss 40f
 cw_oca   on_clamp_a    vss 40f
@@ -90,13 +83,5 @@ cw_rfa   req_forward_a vss 30f
 cw_rfb   req_forward_b vss 30f
 cw_rca   req_clamp_a   vss 30f
 cw_rcb   req_clamp_b   vss 30f
-cw_cfa   out_forward_a vss 5f
-cw_cfb   out_forward_b vss 5f
-cw_cca   out_clamp_a   vss 5f
-cw_ccb   out_clamp_b   vss 5f
-cw_gfa   gate_forward_a vss 5f
-cw_gfb   gate_forward_b vss 5f
-cw_gca   gate_clamp_a  vss 5f
-cw_gcb   gate_clamp_b  vss 5f
 
 .ends rectifier
