@@ -69,6 +69,7 @@ crossings: layout
 corners: layout
 	signoff run $(CONFIG)
 	signoff run signoff/forward_core.toml
+	signoff run signoff/bias.toml
 	$(MAKE) crossings reference
 
 # ============================================================================
@@ -101,13 +102,15 @@ datasheet: model offset-run plots layout-plot
 	$(PYTHON) doc/plot_datasheet.py build/model build/offset doc
 
 # ============================================================================
-# Drawn forward core (hand-placed gdstk script) and its picture
+# Drawn cells (hand-placed gdstk scripts) and their pictures
 # ============================================================================
 layout: $(STAMP)
 	$(PYTHON) layout/forward_core.py build/layout/forward_core.gds
+	$(PYTHON) layout/bias.py build/layout/bias.gds
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/forward_core.gds doc/forward_core_layout.png
+	$(PYTHON) layout/plot_layout.py build/layout/bias.gds doc/bias_layout.png
 
 # ============================================================================
 # Tests and sign-off
@@ -118,6 +121,7 @@ test: $(STAMP)
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/forward_core.toml
+	signoff run signoff/bias.toml
 
 clean:
 	rm -rf build .pytest_cache
