@@ -65,11 +65,10 @@ start-load: layout
 crossings: layout
 	$(PYTHON) benches/crossings.py
 
-# corners, mismatch and trim, the drawn core, the crossings and the reference
+# corners, mismatch and trim, the drawn blocks, the crossings and the reference
 corners: layout
 	signoff run $(CONFIG)
-	signoff run signoff/forward_core.toml
-	signoff run signoff/bias.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	$(MAKE) crossings reference
 
 # ============================================================================
@@ -102,15 +101,15 @@ datasheet: model offset-run plots layout-plot
 	$(PYTHON) doc/plot_datasheet.py build/model build/offset doc
 
 # ============================================================================
-# Drawn cells (hand-placed gdstk scripts) and their pictures
+# Drawn blocks (hand-placed gdstk scripts) and their pictures
 # ============================================================================
+DRAWN := forward_core clamp_core bias coldstart_bridge
+
 layout: $(STAMP)
-	$(PYTHON) layout/forward_core.py build/layout/forward_core.gds
-	$(PYTHON) layout/bias.py build/layout/bias.gds
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
 
 layout-plot: layout
-	$(PYTHON) layout/plot_layout.py build/layout/forward_core.gds doc/forward_core_layout.png
-	$(PYTHON) layout/plot_layout.py build/layout/bias.gds doc/bias_layout.png
+	for cell in $(DRAWN); do $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # ============================================================================
 # Tests and sign-off
@@ -120,8 +119,7 @@ test: $(STAMP)
 
 signoff: layout
 	signoff run $(CONFIG)
-	signoff run signoff/forward_core.toml
-	signoff run signoff/bias.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf build .pytest_cache
