@@ -1,0 +1,379 @@
+# ----------------------------------------------------------------------------
+# core_parts.py    Drawing parts shared by the two comparator cores
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from drawing import CUT, IMPLANT, LICON_GAP, MCON_GAP, NPC_MARGIN, TAP_WIDTH, poly_contact, ring, spread, via
+
+IMPLANTS    = {"n": "nsdm", "p": "psdm"}
+OPPOSITE    = {"n": "p", "p": "n"}
+TAP_NET     = {"p": "vss", "n": "vdd"}       # net of each tap kind in these parts
+WELL_MARGIN = 215                            # n-well past an n-tap ring (a well band of 0.84 um)
+
+
+# ============================================================================
+# Polarity: the array and steering type, the quad is the other type
+# ============================================================================
+@dataclass(frozen=True)
+class Polarity:
+    device:   str                            # current units, steering switches, first inverter row
+    source:   str                            # outer regions of the quad
+    steering: tuple                          # outer steering contacts of a high-active bit, left to right
+
+    @property
+    def other(self):
+        return OPPOSITE[self.device]
+
+    @property
+    def margin(self):
+        """Offset of the whole core, the n-well band a PMOS array needs outside its ring."""
+        return WELL_MARGIN if self.device == "p" else 0
+
+
+#                  device  source  steering
+FORWARD = Polarity("n",    "vdd",  ("out", "gate_ref"))
+CLAMP   = Polarity("p",    "pgnd", ("gate_ref", "out"))
+
+
+def rectangle(x0, y0, x1, y1):
+    return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
+
+
+def bus(d, xs, y, stop=None):
+    """A metal2 bus through the vias at xs, 300 past the outer ones or on to stop."""
+    d.box("m2", min(xs) - 300, y - 160, max(xs) + 300 if stop is None else stop, y + 160)
+
+
+# ============================================================================
+# Current array: 52 columns of two W 0.5 / L 4 units sharing a middle drain
+# ============================================================================
+PITCH      = 830
+UNIT_W     = 500
+UNIT_L     = 4000
+ARRAY_X    = 2500                        # left edge of column 0, before the margin
+COLUMNS    = 52
+HALF       = 26                          # the column with one unit (bit 0)
+END_BAND   = 310                         # source band at each end
+MID_BAND   = 420                         # shared drain band
+ISLAND_H   = 2 * END_BAND + 2 * UNIT_L + MID_BAND
+HALF_H     = END_BAND + UNIT_L + 335
+DUMMY_GAP  = 1320                        # dummy column to column 0, room for the gate contact
+
+# Left half, outside in; the right half mirrors it, then bit 1 and bit 0 sit
+# in the middle. R and I are the two 40-unit branch currents, D the diode.
+LEFT_HALF  = "R I D R I R I 3 R I R I 2 I R I R 3 I R I R D I R".split()
+BRANCH_NET = {"R": "gate_ref", "I": "out", "D": "ibias", "3": "tail3",
+              "2": "tail2", "1": "tail1", "0": "tail0"}
+BUSES      = ["ibias", "tail0", "tail1", "tail2", "tail3", "gate_ref", "out"]
+BUS_PITCH  = 500
+
+
+def column_nets():
+    right = LEFT_HALF[::-1]
+    return [BRANCH_NET[b] for b in LEFT_HALF + ["1", "0"] + right]
+
+
+def gap_x(kind, gap):
+    """Centre of the gap between column gap and column gap + 1."""
+    return ARRAY_X + kind.margin + gap * PITCH + UNIT_W + (PITCH - UNIT_W) // 2
+
+
+def current_array(d, kind, yb, bus_y):
+    """103 units, two dummy columns and the tap ring (in an n-well for PMOS); drains go up to the buses."""
+    nets = column_nets()
+    links = {net: [] for net in BUSES}          # x of each via on a bus
+    first = ARRAY_X + kind.margin
+    last = first + (COLUMNS - 1) * PITCH + UNIT_W
+    dummies = [first - DUMMY_GAP, last + DUMMY_GAP - UNIT_W]
+    g1, d0, g2 = yb + END_BAND, yb + END_BAND + UNIT_L, yb + END_BAND + UNIT_L + MID_BAND
+
+    for k in range(COLUMNS):
+        x = first + k * PITCH
+        d.box("diff", x, yb, x + UNIT_W, yb + (HALF_H if k == HALF else ISLAND_H))
+        d.cut("licon", x + 165, yb + 60)
+        d.cut("licon", x + 165, d0 + 125)
+        if k != HALF:
+            d.cut("licon", x + 165, yb + ISLAND_H - 230)
+        d.box("li", x + 165, d0 + 35, x + 335, d0 + 385)
+        d.cut("mcon", x + 165, d0 + 125)
+        d.box("m1", x + 120, d0 + 65, x + 380, bus_y[nets[k]] + 160)
+        via(d, x + 250, bus_y[nets[k]])
+        links[nets[k]].append(x + 250)
+
+    # Dummies: both gates, both sources and the drain on the ring's net, with
+    # their own poly and a side bridge. Every poly contact of the array stands
+    # 235 from diffusion, the spacing that P diffusion needs.
+    for side, x in zip((-1, 1), dummies):
+        d.box("diff", x, yb, x + UNIT_W, yb + ISLAND_H)
+        for y in (yb + 60, d0 + 125, yb + ISLAND_H - 230):
+            d.cut("licon", x + 165, y)
+        d.box("li", x + 165, yb + 60, x + 335, yb + ISLAND_H - 60)
+        bridge = x - 470 if side < 0 else x + UNIT_W + 100
+        inner, outer = (x + UNIT_W + 130, bridge) if side < 0 else (x - 130, bridge + 370)
+        for y0, y1 in ((g1, g1 + UNIT_L), (g2, g2 + UNIT_L)):
+            d.box("poly", inner, y0, outer, y1)
+        d.box("poly", bridge, g1, bridge + 370, g2 + UNIT_L)
+        contact = bridge + 65 if side < 0 else bridge + 135
+        poly_contact(d, contact, d0 + 125)
+        d.box("li", min(contact, x + 165), d0 + 125, max(contact + CUT, x + 335), d0 + 295)
+
+    # shared gate stripes on ibias, contacted at both ends
+    for y0 in (g1, g2):
+        d.box("poly", first - 460, y0, last + 460, y0 + UNIT_L)
+        for x in (first - 405, last + 235):
+            middle = y0 + UNIT_L // 2
+            for y in (middle - 255, middle + 85):
+                d.cut("licon", x, y)
+            d.box("npc", x - NPC_MARGIN, middle - 355, x + CUT + NPC_MARGIN, middle + 355)
+            d.box("li", x, middle - 335, x + CUT, middle + 335)
+            d.cut("mcon", x, middle - 85)
+    for x in (first - 320, last + 320):
+        d.box("m1", x - 130, g1 + UNIT_L // 2 - 145, x + 130, bus_y["ibias"] + 160)
+        via(d, x, bus_y["ibias"])
+        links["ibias"].append(x)
+
+    d.box(IMPLANTS[kind.device], dummies[0] - IMPLANT, yb - IMPLANT, dummies[1] + UNIT_W + IMPLANT,
+          yb + ISLAND_H + IMPLANT)
+
+    # sources: a li strip along each end band, out to the ring
+    x0, x1 = dummies[0] - 470 - 300, dummies[1] + UNIT_W + 470 + 300
+    y0, y1 = yb - 400, yb + ISLAND_H + 400
+    for y in (yb + 60, yb + ISLAND_H - 230):
+        d.box("li", x0 - 200, y, x1 + 200, y + CUT)
+    ring(d, x0, y0, x1, y1, kind.other, metal_sides="lrb")
+    if kind.device == "p":
+        edge = TAP_WIDTH + WELL_MARGIN
+        d.box("nwell", x0 - edge, y0 - edge, x1 + edge, y1 + edge)
+    d.label("m1", TAP_NET[kind.other], 5000, y0 - TAP_WIDTH // 2)
+    return links, (x0, x1, y0, y1)
+
+
+# ============================================================================
+# Trim slices: steering pair in row A, pin inverter in rows B and C
+# ============================================================================
+FIRST_GAP  = 23                          # gap under bit 3's left contact
+BITS       = [3, 2, 1, 0]                # left to right
+LOW_ACTIVE = {3}                         # bits that steer to out with the pin low
+INVERTER_W = {"n": 420, "p": 840}
+ROW_B      = 1060                        # row B above the base of row A
+ROW_GAP    = 640                         # rows B to C, across the well edge
+WELL_EDGE  = 260                         # n-well past P diffusion toward the N row
+
+
+def inverter_rows(kind, ya):
+    """Base, height and device type of rows B (the steering type) and C."""
+    b = (ya + ROW_B, INVERTER_W[kind.device], kind.device)
+    c = (b[0] + b[1] + ROW_GAP, INVERTER_W[kind.other], kind.other)
+    return b, c
+
+
+def row_licons(y, height):
+    return spread(y + 125, y + height - 125, CUT, LICON_GAP)
+
+
+def trim_slice(d, kind, left, ya, bit, bus_y, links):
+    """Row A: the outer steering contacts, trim, tail, trim_n; the outer two
+    exchanged on a low-active bit. Rows B and C: the inverter and its taps."""
+    L = left
+    d.box("diff", L, ya, L + 1950, ya + 420)
+    d.box("poly", L + 310, ya - 130, L + 810, ya + 3450)          # trimN through rows A, B, C
+    d.box("poly", L + 1140, ya - 130, L + 1640, ya + 905)         # trimN_n, contact above row A
+    outer = kind.steering[::-1] if bit in LOW_ACTIVE else kind.steering
+    for x, net in ((L + 60, outer[0]), (L + 890, f"tail{bit}"), (L + 1720, outer[1])):
+        d.cut("licon", x, ya + 125)
+        d.box("li", x, ya + 40, x + CUT, ya + 380)
+        d.cut("mcon", x, ya + 125)
+        cx = x + 85
+        d.box("m1", cx - 130, bus_y[net] - 160, cx + 130, ya + 355)
+        via(d, cx, bus_y[net])
+        links[net].append(cx)
+
+    # trimN_n: contact on its gate, 235 from the diffusion of rows A and B
+    poly_contact(d, L + 1305, ya + 655)
+    d.box("li", L + 60, ya + 655, L + 1475, ya + 825)
+
+    # rows B and C: inverter device, its source to a tap beside it
+    for y, height, _ in inverter_rows(kind, ya):
+        d.box("diff", L, y, L + 1130, y + height)
+        d.box("tap", L + 1420, y, L + 1830, y + height)
+        licons = row_licons(y, height)
+        for x in (L + 60, L + 890, L + 1540):
+            for yc in licons:
+                d.cut("licon", x, yc)
+        d.box("li", L + 810, licons[0], L + 1790, licons[-1] + CUT)
+        d.cut("mcon", L + 1540, (licons[0] + licons[-1]) // 2)
+    d.box("li", L + 60, ya + 655, L + 230, licons[-1] + CUT + 80)
+
+    # trim pin: contact at the top of its gate
+    poly_contact(d, L + 475, ya + 3200)
+    d.cut("mcon", L + 475, ya + 3200)
+    d.box("m1", L + 415, ya + 3140, L + 705, ya + 3430)
+    d.label("m1", f"trim{bit}", L + 560, ya + 3285)
+
+
+def trim_block(d, kind, ya, bus_y, links):
+    """The four slices with their implants and well; returns their left edges
+    and the centre of the metal1 strap over each supply's taps."""
+    lefts = [gap_x(kind, FIRST_GAP + 3 * i) - 145 for i in range(len(BITS))]
+    for left, bit in zip(lefts, BITS):
+        trim_slice(d, kind, left, ya, bit, bus_y, links)
+    first, end = lefts[0], lefts[-1]
+
+    # Each inverter row's implant is one piece across the slices, open where
+    # the other implant covers a tap, because pieces a slice would sit closer
+    # than the implant spacing. The trimN_n contacts lie in the gap between
+    # rows A and B, 110 clear of psdm.
+    d.box(IMPLANTS[kind.device], first - IMPLANT, ya - IMPLANT, end + 1950 + IMPLANT, ya + 420 + IMPLANT)
+    straps = {}
+    for y, height, device in inverter_rows(kind, ya):
+        taps = [rectangle(x + 1295, y - IMPLANT, x + 1955, y + height + IMPLANT) for x in lefts]
+        piece = rectangle(first - IMPLANT, y - IMPLANT, end + 1295, y + height + IMPLANT)
+        d.shapes[IMPLANTS[device]].extend(gdstk.boolean(piece, taps, "not"))
+        d.shapes[IMPLANTS[OPPOSITE[device]]].extend(taps)
+        licons = row_licons(y, height)
+        straps[TAP_NET[OPPOSITE[device]]] = (licons[0] + licons[-1]) // 2 + CUT // 2
+
+    # n-well over the P rows: A and B, or C alone
+    b, c = inverter_rows(kind, ya)
+    if kind.device == "p":
+        d.box("nwell", first - 300, ya - 300, end + 1950 + 300, b[0] + b[1] + WELL_EDGE)
+    else:
+        d.box("nwell", first - 300, c[0] - WELL_EDGE, end + 1830 + 300, c[0] + c[1] + 300)
+    return lefts, straps
+
+
+# ============================================================================
+# Common-gate quad: dummy A1 | B1 B2 | A2 dummy, each finger W 4 / L 2
+# ============================================================================
+ISLAND   = 4960
+QUAD_GAP = 600
+REGIONS  = (60, 2395, 4730)                 # licon x of the three contact regions
+GATES    = ((310, 2310), (2650, 4650))
+
+
+def quad(d, kind, xq, yq, local_y):
+    """The pair, its dummies and the tap above; returns the x of each drop to a local bus."""
+    drops = {net: [] for net in local_y}
+    tap_net = TAP_NET[kind.device]
+    s = kind.source
+    nets = [(s, s, "gate_ref"), ("in", "out", "in"), ("gate_ref", s, s)]
+    islands = [xq + i * (ISLAND + QUAD_GAP) for i in range(3)]
+    for i, x in enumerate(islands):
+        d.box("diff", x, yq, x + ISLAND, yq + 4000)
+        for gate, (g0, g1) in enumerate(GATES):
+            dummy = (i, gate) in ((0, 0), (2, 1))
+            d.box("poly", x + g0, yq - 130, x + g1, yq + 4500)
+            if dummy:
+                centre = x + (g0 + g1) // 2
+                poly_contact(d, centre - 85, yq + 4245)
+        for region, lx in enumerate(REGIONS):
+            net = nets[i][region]
+            for y in spread(yq + 215, yq + 3785, CUT, LICON_GAP):
+                d.cut("licon", x + lx, y)
+            for y in spread(yq + 295, yq + 3705, CUT, MCON_GAP):
+                d.cut("mcon", x + lx, y)
+            top = yq + 4495 if net in ("gate_ref", s) else yq + 3865
+            d.box("li", x + lx, yq + 135, x + lx + CUT, top)
+            if net == tap_net:
+                d.box("m1", x + lx - 45, yq + 235, x + lx + 215, yq + 5150)
+            else:
+                d.box("m1", x + lx - 45, min(local_y[net] - 160, yq + 235), x + lx + 215, yq + 3765)
+                via(d, x + lx + 85, local_y[net])
+                drops[net].append(x + lx + 85)
+
+    # dummy gates tied to the source regions beside them
+    d.box("li", islands[0] + 60, yq + 4165, islands[0] + 2565, yq + 4495)
+    d.box("li", islands[2] + 2395, yq + 4165, islands[2] + 4900, yq + 4495)
+
+    # gate bar of the four active fingers, contacted over the two gate_ref drains
+    d.box("poly", islands[0] + 2650, yq + 4160, islands[2] + 2310, yq + 4500)
+    for x in (islands[0] + 4730, islands[2] + 60):
+        d.cut("licon", x, yq + 4245)
+        d.box("npc", x - NPC_MARGIN, yq + 4145, x + CUT + NPC_MARGIN, yq + 4515)
+    right = islands[2] + ISLAND
+    d.box(IMPLANTS[kind.other], xq - IMPLANT, yq - IMPLANT, right + IMPLANT, yq + 4000 + IMPLANT)
+
+    # Tap along the top. A source on another net than the tap gets no tap of
+    # its own, because a second substrate tap would short pgnd to vss.
+    d.box("tap", xq, yq + 4800, right, yq + 5210)
+    d.box(IMPLANTS[kind.device], xq - IMPLANT, yq + 4675, right + IMPLANT, yq + 5335)
+    for x in spread(xq + 120, right - 120, CUT, LICON_GAP):
+        d.cut("licon", x, yq + 4920)
+    d.box("li", xq + 40, yq + 4880, right - 40, yq + 5130)
+    for x in spread(xq + 120, right - 120, CUT, MCON_GAP):
+        d.cut("mcon", x, yq + 4920)
+    d.box("m1", xq, yq + 4860, right, yq + 5150)
+    d.label("m1", tap_net, xq + 1000, yq + 5005)
+    if kind.other == "p":
+        d.box("nwell", xq - 300, yq - 300, right + 300, yq + 5510)
+    return drops, islands
+
+
+# ============================================================================
+# Core without its power switch
+# ============================================================================
+@dataclass
+class Core:
+    ring:    tuple                           # x0, x1, y0, y1 inside the array's tap ring
+    ya:      int                             # base of the steering row
+    yq:      int                             # base of the quad
+    lefts:   list                            # left edge of each trim slice
+    islands: list                            # left edge of each quad island
+    drops:   dict                            # x of each via on a local bus
+    local_y: dict                            # y of each local bus
+    straps:  dict                            # centre of each supply's strap over the trim taps
+
+
+def core_body(d, kind, source_bus=None):
+    """Array, channel buses, trim block, quad and the local gate_ref and out
+    buses. A quad source apart from the tap net gets a local bus source_bus
+    above the steering row."""
+    yb = 810 + kind.margin                     # bottom of the array's islands
+    channel = yb + ISLAND_H + 400 + TAP_WIDTH + 450
+    bus_y = {net: channel + i * BUS_PITCH for i, net in enumerate(BUSES)}
+    links, ring_box = current_array(d, kind, yb, bus_y)
+
+    ya = channel + 3300                        # steering row
+    lefts, straps = trim_block(d, kind, ya, bus_y, links)
+
+    local_y = {"gate_ref": channel + 3500, "out": channel + 4000, "in": channel + 4500}
+    if kind.source != TAP_NET[kind.device]:
+        local_y[kind.source] = ya + source_bus
+    yq = channel + 5040
+    drops, islands = quad(d, kind, 3000 + kind.margin, yq, local_y)
+    for gap, net in ((9, "gate_ref"), (10, "out")):
+        x = gap_x(kind, gap)
+        d.box("m1", x - 130, bus_y[net] - 160, x + 130, local_y[net] + 160)
+        via(d, x, bus_y[net])
+        via(d, x, local_y[net])
+        links[net].append(x)
+        drops[net].append(x)
+
+    # channel buses and the local buses under the quad
+    for net, xs in links.items():
+        bus(d, xs, bus_y[net])
+    d.label("m2", "ibias", links["ibias"][0], bus_y["ibias"])
+    d.label("m2", "out", links["out"][0], bus_y["out"])
+    for net in ("gate_ref", "out"):
+        bus(d, drops[net], local_y[net])
+    return Core(ring_box, ya, yq, lefts, islands, drops, local_y, straps)
+
+
+def gate_pin(d, x, y, stop):
+    """The power switch's gate: poly contact at x, y, up to metal2 and out to stop."""
+    poly_contact(d, x, y)
+    d.cut("mcon", x, y)
+    d.box("m1", x - 75, y - 75, x + 245, y + 245)
+    d.box("via", x + 10, y + 10, x + 160, y + 160)
+    d.box("m2", x - 75, y - 75, stop, y + 245)
+    d.label("m2", "gate", stop - 350, y + 85)
+
+
+def write_gds(cell, output):
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
