@@ -293,8 +293,9 @@ def document(corners, results):
                    "otherwise, as in the crossings below. This study runs the shortest bench of each block "
                    "at every crossing with signoff sim, and it is run outside CI. The "
                    "sign-off corners (tt, slow and fast) are judged in CI and are not repeated here."),
-        *paragraph("Every figure below comes from the forward cores extracted from their drawn layout and every "
-                   "other block as schematic, from the run whose command line stands in "
+        *paragraph("Every figure below comes from the forward and clamp cores, the bias and the passive bridge "
+                   "extracted from their drawn layout and the four drivers as schematic, from the run whose "
+                   "command line stands in "
                    "its table row, and each row is held to its sign-off limit. The deck, log and printed "
                    f"output of each run are kept in ``{KEPT}/BENCH/CORNER/``."),
         *paragraph("The crossings are defined in ``benches/studies.toml`` as follows."),

@@ -426,6 +426,59 @@ trip point lay closer than that. A trip point missed in this way is now
 read once more on a ramp that starts 2.4 mV before it, and the three
 corners of ``model_curves`` then ran to their end points.
 
+1.34 Poly contacts too close to P diffusion
+-------------------------------------------
+
+The first drawing of the clamp core had 20 Magic errors, and that of the
+bias several, where a gate contact sat 0.20 to 0.215 um from P diffusion. The
+forward core's contact positions are legal beside N diffusion, but a
+contact beside P diffusion must keep 0.235 um (licon.9 with psdm.5a).
+The contacts now keep 0.235 um. Both cores are drawn from one set of
+parts with the offsets that hold for either polarity, which moved the
+forward core's contacts by 25 to 60 nm at the same area, and the bias's
+PMOS islands are on a 1.9 um pitch in place of 1.8 um.
+
+1.35 Bias dummies and merged vias
+---------------------------------
+
+The bias's island helper placed an mcon in every contact row of a dummy,
+while only the tied row had metal 1 over it (met1.4). A PMOS drain drop
+and an NMOS gate drop on the ``vgn`` track also landed 100 nm apart, so
+their vias merged into one (via.1a_b). Every contact row now has its metal
+1 pad, and the wider island pitch of note 1.34 moved the two drops apart.
+
+1.36 Finger cards against drawn units at the corners
+----------------------------------------------------
+
+On the extraction the bias woke at 1.023 V at slow, against 1.013 V on the
+schematic, and its reference current moved from 59.8 to 64.0 nA at slow
+and from 82.7 to 77.7 nA at fast, with no change at tt. The kit's models
+take each corner's threshold shift from the width of the instance, so a
+card of W 8.4 um in seven fingers and seven drawn units of W 1.2 um get
+different shifts. A copy of the schematic with every multi-finger device
+split into unit instances gave the extraction's figures (63.99 nA at slow,
+77.69 nA at fast, wake within 0.1 mV). The passive bridge shows the same
+effect. Held at 1.8 V at ff and 70 C with its terminal at 0 V, one side
+leaks 0.286 uA as the schematic's card of W 40 um in eight fingers and
+0.391 uA as the drawn bridge or as eight W 5 um instances, so the bridge's
+share of the reverse charge rose with the drawing. The drawn units are
+the true devices and no circuit was changed. The wake row keeps 17 mV of
+margin at slow, and the figures of the datasheet come from the
+extraction.
+
+1.37 Planted slips moved into the drawings
+------------------------------------------
+
+The two planted faults of the bias and the clamp core patched the
+schematics. Once both blocks are simulated from their extraction, such a
+patch reaches only the reference of LVS, and the rows that the faults
+were written for would still be met. The start-up slip now wires the
+injector's gate to ``vgn`` in ``layout/bias.py``, and the diode slip types
+one diode column of the shared current array as a reference column. Each
+fault rebuilds the drawing that it patches, and each still fails its row
+on the extraction (``started = 0`` at slow, 1.87 uA quiescent current at
+1.8 V, tt).
+
 2. Simulation cost
 ==================
 

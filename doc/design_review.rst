@@ -14,9 +14,10 @@ case. The table below lists every fault found, the fix now in the circuit
 or the bench, and the test or run that covers it. R1 to R7 come from the
 first review of the architecture, C1 to C4 from the second review of the
 plan and the specification, R8 to R12 from the review of the first
-transistor-level cut, R13 and R14 from the review of the loss model, and
+transistor-level cut, R13 and R14 from the review of the loss model,
 R15 to R18 from the review of the landed design, each checked by a run on
-the landed netlists before it was fixed.
+the landed netlists before it was fixed, and R19 to R21 from the drawing
+of the clamp cores, the bias and the passive bridge.
 "Pending" means the covering run is not built yet and is listed in
 ``signoff/pending``.
 
@@ -268,3 +269,38 @@ the landed netlists before it was fixed.
        (``reverse_forward_a_pct`` to ``reverse_bridge_pct``) and the pin
        figure beside ``reverse_pct``; ``tests/test_measure.py`` and
        ``tests/test_conduction_probes.py``.
+   * - R19
+     - The schematics enter matched devices as multi-finger cards, which the
+       kit's models give the corner shift of one wide device. Drawn as
+       separate units, the bias woke 10 mV later at slow (1.023 V against
+       1.013 V) and the passive bridge leaked 37 % more at fast.
+     - medium
+     - None in the circuit. Every row is judged on the extraction, where
+       the wake keeps 17 mV of margin at slow and the reverse charge stays
+       under its limit (design note 1.36).
+     - ``bias_startup`` (row ``wake_level``), ``heavy_start`` and
+       ``efficiency`` (row ``reverse_charge``) on the extracted bias and
+       bridge.
+   * - R20
+     - The input device of each comparator has its source on the terminal,
+       outside any guard ring. Before ``ready`` the passive bridge drives a
+       terminal a diode drop beyond its rail, which forward-biases that
+       source junction (holes into the forward core's n-well, electrons
+       into the substrate beside the clamp core).
+     - low
+     - None. The comparators are held idle until ``ready``, and in active
+       mode a terminal passes its rail by Ip x Ron only (about 30 mV). The
+       passive bridge's devices, which carry the current, each sit in a
+       tap ring and a collector ring of the opposite kind.
+     - Not simulated: Magic extracts no substrate coupling. ``coldstart``,
+       ``heavy_start`` and ``restart`` show takeover on the extraction.
+   * - R21
+     - The estimated wire loads of the nets of drawn blocks are dropped, so
+       the routes between blocks are in no simulation until the top is
+       drawn.
+     - low
+     - None until the top is drawn. With the estimates put back, ``rated``
+       at tt gave 93.0315 % against 93.0309 % and the same rail (1.4452 V),
+       in two runs outside CI on the commit "Plant the diode-column typo
+       in the shared core drawing in place of the schematic diode slip".
+     - The two ``rated`` runs named in the fix.
