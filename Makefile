@@ -103,10 +103,16 @@ datasheet: model offset-run plots layout-plot
 # ============================================================================
 # Drawn blocks (hand-placed gdstk scripts) and their pictures
 # ============================================================================
+# each drawing, its extraction, and the extraction with its parallel units
+# merged, which the rectifier's benches simulate
 DRAWN := forward_core clamp_core bias coldstart_bridge
 
 layout: $(STAMP)
-	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_units.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 layout-plot: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -42,7 +42,7 @@ def break_devices(lines, span):
         if model == BREAK_MODEL and {drain, source} == BREAK_CHANNEL:
             if gate != BREAK_GATE:
                 raise netlist.NetlistError(f"{name}: gate on {gate}, expected {BREAK_GATE}")
-            found.append((number, name, netlist.number(name, params, "w"), netlist.number(name, params, "l")))
+            found.append((number, name, netlist.width(name, params), netlist.number(name, params, "l")))
     if not found:
         raise netlist.NetlistError(f"{CELL}: no {BREAK_MODEL} between {sorted(BREAK_CHANNEL)}")
     return found

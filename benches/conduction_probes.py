@@ -58,7 +58,7 @@ def conduction_devices(text, cell):
             if terminal in rule["terminals"] and other in SUPPLY_SIGN:
                 if rule["gate"] is not None and gate != rule["gate"]:
                     continue
-                width = netlist.number(name, params, "w")
+                width = netlist.width(name, params)
                 length = netlist.number(name, params, "l")
                 found.append((number, name, position, terminal, other, model, width, length))
     if not seen:
@@ -80,13 +80,13 @@ def _groups(devices, cell):
 def check_against_schematic(devices, schematic_devices, cell):
     """The netlist must hold the schematic's conduction devices: the same
     groups, the same lengths and the same total width within 1 %."""
-    netlist = _groups(devices, cell)
+    drawn = _groups(devices, cell)
     schematic = _groups(schematic_devices, cell)
-    if set(netlist) != set(schematic):
-        raise ProbeError(f"{cell}: conduction devices {sorted(netlist)} in the netlist, "
+    if set(drawn) != set(schematic):
+        raise ProbeError(f"{cell}: conduction devices {sorted(drawn)} in the netlist, "
                          f"{sorted(schematic)} in the schematic")
     for key, (width, lengths) in schematic.items():
-        found, found_lengths = netlist[key]
+        found, found_lengths = drawn[key]
         if abs(found - width) > WIDTH_TOLERANCE * width:
             raise ProbeError(f"{cell}: {key} has W {found:g} um in the netlist, {width:g} um in the schematic")
         if found_lengths != lengths:

@@ -44,6 +44,14 @@ def number(device, params, key):
         raise NetlistError(f"{device}: {key}={params[key]} is not a plain number") from None
 
 
+def width(device, params):
+    """Channel width in um, times the instance's multiplier m where it has one."""
+    total = number(device, params, "w")
+    if "m" in params:
+        total *= number(device, params, "m")
+    return total
+
+
 def subckt_span(lines, cell):
     """(first, last) logical line numbers of the one definition of cell, its
     .subckt and .ends lines included."""

@@ -43,5 +43,11 @@ if state_b > state_a
 end
 echo "iq_state_a_ua = $&state_a"
 echo "iq_state_b_ua = $&state_b"
-echo "iq_ua = $&worst"
+
+* a state that returns current to the supplies is a failed run, not an idle one
+if state_a > 0 & state_b > 0
+  echo "iq_ua = $&worst"
+else
+  echo "quiescent: a state draws a negative current, no figure"
+end
 .endc
