@@ -38,7 +38,7 @@ SETTLE_TIME        = 60e-6
 
 # static threshold
 OUT_LOAD     = 5e-15
-STATIC_LEAD  = 60e-6
+STATIC_LEAD  = 150e-6
 COARSE_SPAN  = 50e-3
 COARSE_RATE  = 300.0
 COARSE_STEP  = 1.7e-6
@@ -50,10 +50,11 @@ RATE_AGREE   = 0.1e-3
 READY_LEVEL  = 0.9
 
 # tester ramps
-# The rise starts 30 us later than the production tester's, because at the
-# slow corner ready comes up only 0.5 us before the production rise and the
-# comparator takes about 15 us more to settle.
-TESTER_START   = 60e-6
+# The rise, and the static ramp, start 150 us after a supply step, later than
+# the production tester's rise, because at the slow corner the drawn bias
+# asserts ready about 86 us after the step and the comparator takes about
+# 15 us more to settle.
+TESTER_START   = 150e-6
 POWER_RAMP     = 1e-6
 
 # The forced current starts 10 uA above the current at which the drop

@@ -40,8 +40,10 @@ OPTIONS         = ".option method=trap trtol=1.75"
 TERMINAL_CAP    = 2e-9
 
 # tester sequence
+# The rise waits 150 us after the supply step, because at the slow corner
+# the drawn bias asserts ready about 86 us after it.
 RISE_FROM       = -0.1
-RISE_START      = 40e-6
+RISE_START      = 150e-6
 RISE_TIME       = 1e-6
 SETTLE_TIME     = 20e-6
 FAST_RATE       = 1.0

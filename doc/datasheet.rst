@@ -19,10 +19,10 @@ switch. Each comparator has a 4-bit binary current trim, set at production
 test through pins. A passive bridge of low-threshold devices carries the
 rail from 0 V until a beta-multiplier bias wakes the comparators.
 
-At the rated source into 60 kohm the rail settles at 1.446 V and the bridge
-converts 93.0 % of the power into its terminals, with both forward cores
-simulated from their drawn and extracted layout and every other block from
-its schematic. The bridge starts from 0 V into every load that holds the
+At the rated source into 60 kohm the rail settles at 1.445 V and the bridge
+converts 93.0 % of the power into its terminals, with the forward cores,
+the clamp cores, the bias and the passive bridge simulated from their drawn
+and extracted layout and the four drivers from their schematic. The bridge starts from 0 V into every load that holds the
 rail at 1.2 V or more once it is active.
 
 2. Block diagram
@@ -90,13 +90,13 @@ The top cell ``rectifier`` has the pins below. The trim pins are static.
 
 The table below holds every row of the specification and the project's
 start-up and weak-source rows. Unless a row names another run, the
-transistor figures come from the clean-clone CI run
-(``signoff run signoff/rectifier.toml`` and
-``signoff run signoff/forward_core.toml``) of the commit named in the
-README. The corners are tt (tt, 1.5 V, 27 C), slow (ss, 1.2 V, 0 C, high
+transistor figures come from the sign-off run
+(``signoff run`` of ``signoff/rectifier.toml`` and of the four block
+configurations) of the commit named in the README. The corners are tt (tt, 1.5 V, 27 C), slow (ss, 1.2 V, 0 C, high
 resistors and capacitors) and fast (ff, 1.8 V, 70 C, low resistors and
-capacitors). In the extracted column both forward cores are simulated from
-their drawn layout and every other block from its schematic. The model
+capacitors). In the extracted column the forward cores, the clamp cores,
+the bias and the passive bridge are simulated from their drawn layout and
+the drivers from their schematic. The model
 column is from the ``model`` bench at tt (section 7), in the same run.
 
 .. list-table::
@@ -118,7 +118,7 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Rail, rated point
      - as above, rail settled, every corner
      - 1.2 to 1.8 V
-     - 1.431 to 1.450 V
+     - 1.433 to 1.448 V
      - 1.457 V (tt)
      - ``rated``, ``model``
    * - Rail after cold start
@@ -130,13 +130,13 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Efficiency, held rail
      - rail held at 1.2 V and 1.8 V, every corner, after trim at 27 C
      - at least 55 %
-     - 90.54 % worst (fast, 1.2 V)
+     - 90.58 % worst (slow, 1.2 V)
      -
      - ``efficiency``
    * - Reverse charge
      - as above, sum over the conduction paths, share of the forward charge a cycle
      - at most 2 %
-     - 1.66 % worst (fast, 1.8 V)
+     - 1.75 % worst (fast, 1.8 V)
      - 0 % (tt, rated)
      - ``efficiency``, ``model``
    * - Gate edges a cycle
@@ -148,25 +148,31 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Trimmed offset
      - turn-off threshold of every comparator, 20 seeds, tt
      - at most 3 mV
-     - 1.53 mV worst (seed 11)
+     - 2.10 mV worst (seed 19)
      -
      - ``offset``
-   * - Trimmed offset, drawn core
-     - extracted forward core in a half-bridge fixture, 20 seeds, tt
+   * - Trimmed offset, drawn forward core
+     - extracted core in a half-bridge fixture, 20 seeds, tt
      - at most 3 mV
-     - 0.86 mV worst (seed 7)
+     - 1.64 mV worst (seed 5)
+     -
+     - ``core_trim``
+   * - Trimmed offset, drawn clamp core
+     - as above
+     - at most 3 mV
+     - 0.97 mV worst (seed 19)
      -
      - ``core_trim``
    * - Offset sigma before trim
      - forward a, forward b, clamp a, clamp b, code 8, 20 seeds, tt
      - reported
-     - 1.66, 1.75, 1.23, 0.80 mV
+     - 1.58, 2.16, 1.05, 0.88 mV
      -
      - ``offset``
    * - Sigma over the trim half range
      - as above
      - at most 0.25
-     - 0.117, 0.121, 0.117, 0.077
+     - 0.112, 0.152, 0.100, 0.084
      -
      - ``offset``
    * - Quiescent current
@@ -190,19 +196,19 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Start into the heaviest load
      - from 0 V into 48 kohm, slow
      - rail passes 1.2 V, every switch once a cycle
-     - ``ready`` at 1.009 V, rail 1.212 V, 27 cycles
+     - ``ready`` at 1.016 V, rail 1.211 V, 28 cycles
      -
      - ``heavy_start``
    * - Restart after a 20 ms source gap
      - rated source into 60 kohm, tt and slow
      - ``ready`` falls and rises, every switch once a cycle
-     - met, lowest rail 0.695 V (tt), 0.698 V (slow)
+     - met, lowest rail 0.695 V (tt), 0.697 V (slow)
      -
      - ``restart``
    * - Wake level
      - 20 ms supply ramp, every corner
      - at most 1.04 V
-     - 1.013 V (slow), 0.975 V (tt), 0.905 V (fast)
+     - 1.026 V (slow), 0.977 V (tt), 0.896 V (fast)
      -
      - ``bias_startup``
    * - Unprogrammed part, weak source
@@ -226,14 +232,14 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Bias loop gain margin
      - every corner
      - above 0 dB
-     - 7.28 dB worst (fast)
+     - 7.08 dB worst (fast)
      -
      - ``bias_loop``
    * - Model against transistors
      - efficiency at the rated point, tt
      - at most 3 pp
      -
-     - 0.40 pp
+     - 0.39 pp
      - ``model``
    * - Trim misses of the model
      - codes the model picks and the transistors reject, tt
@@ -257,21 +263,22 @@ terminal.
    * - Path (``efficiency``, fast, 1.8 V)
      - Backward charge
    * - Forward switch a, b
-     - 0.050 %, 0.044 %
+     - 0.054 %, 0.054 %
    * - Clamp a, b
-     - 0.057 %, 0.064 %
+     - 0.069 %, 0.069 %
    * - Passive bridge
-     - 1.444 %
+     - 1.503 %
    * - Sum (``reverse_pct``)
-     - 1.657 %
+     - 1.747 %
    * - Rail pin, netted (``reverse_pin_pct``)
-     - 0.332 %
+     - 0.339 %
 
 Most of it is leakage of the passive bridge's low-threshold devices from
-the rail into the low terminal at 70 C. With the rated source the sum is
-1.16 % at fast, and with a 15 uA source into a rail held at 1.4 V the
-bridge's share alone is 7.6 % at fast (``unprogrammed_weak``), which no row
-bounds.
+the rail into the low terminal at 70 C. The drawn bridge's W 5 um fingers
+leak more than the schematic's single card of W 40 um (design note 1.36).
+With the rated source the sum is 1.21 % at fast, and with a 15 uA source
+into a rail held at 1.4 V the bridge's share alone is 7.9 % at fast
+(``unprogrammed_weak``), which no row bounds.
 
 The turn-off threshold that the offset row judges is the static trip point
 plus the turn-off delay times the slope of the sensed drop. The table
@@ -286,17 +293,18 @@ range over both comparators of a type (``offset``, same run).
      - Forward
      - Clamp
    * - Static trip point
-     - +0.56 mV (-0.23 to +1.93)
-     - +0.37 mV (-0.39 to +1.56)
+     - +0.50 mV (-0.37 to +2.47)
+     - +0.50 mV (-0.30 to +1.37)
    * - Turn-off delay
-     - 4.17 us (3.72 to 4.63)
-     - 1.59 us (1.32 to 1.91)
+     - 4.00 us (3.65 to 4.46)
+     - 3.36 us (3.00 to 3.67)
    * - Turn-off threshold
-     - +0.16 mV (-0.63 to +1.53)
-     - +0.25 mV (-0.52 to +1.42)
+     - +0.11 mV (-0.75 to +2.10)
+     - +0.25 mV (-0.54 to +1.14)
 
-The drawn forward core has zero Magic DRC errors and matches its schematic
-in netgen LVS, and it covers 1115 um2 (48.6 x 23.0 um).
+The clamp's delay is about twice that of its schematic (1.59 us) on the
+extraction, and the trim takes it up with the static trip point. The
+drawn blocks and their own rows are given in section 9.
 
 5. Operating limits
 ===================
@@ -577,16 +585,71 @@ code 8 and after trim, is shown below (``make offset-run``).
 9. Layout
 =========
 
-The forward core is drawn by ``layout/forward_core.py`` (``make layout``).
-The common-gate pair is a common-centroid quad with dummies, the NMOS units
-of the local diode, the branch sinks and the trim DAC form one array with
-dummies at its edges and every branch spread over it, and the PMOS power
-switch (W 8 um, L 0.18 um, two fingers) sits in its own guard ring. The
-steering pair of bit 3 is drawn with its outer contacts swapped against
-the other bits, which makes that bit low-active. Every port is labelled on
-metal in the top cell.
+The forward core, the clamp core, the bias and the passive bridge are each
+drawn by a gdstk script in ``layout/`` (``make layout``), in which every
+device and wire is placed by hand. The two drivers and the top are not
+drawn yet. Each drawn block is clean in Magic DRC and in the kit's KLayout
+deck, matches its schematic in netgen LVS, and is signed off on its own by
+its configuration in ``signoff/``. The table below gives the figures of
+the sign-off run named in section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Own row on the extraction
+   * - ``forward_core``
+     - 48.6 x 23.0 um
+     - 1115 um2
+     - trimmed threshold 1.64 mV worst (seed 5), at most 3 mV
+   * - ``clamp_core``
+     - 48.3 x 21.7 um
+     - 1047 um2
+     - trimmed threshold 0.97 mV worst (seed 19), at most 3 mV
+   * - ``bias``
+     - 138.6 x 47.0 um
+     - 6514 um2
+     - starts at every corner on ramps of 20 ms and 10 us
+   * - ``coldstart_bridge``
+     - 29.3 x 28.4 um
+     - 832 um2
+     - passive rail 1.300 V at the stop (32.7 ms) into 120 kohm at slow, at least 1.2 V
+
+The two cores are drawn from one set of parts (``layout/core_parts.py``)
+with the device polarity as a parameter. The common-gate pair is a
+common-centroid quad with dummies. The 103 current units of W 0.5 um and
+L 4 um (local diode 8, branch currents 2 x 40, trim DAC 15) form one array
+with dummy columns at both ends and every branch spread over it. The
+steering pair of bit 3 has its outer contacts swapped against the other
+bits, which makes that bit low-active. The forward core's PMOS switch
+(W 8 um, L 0.18 um, two fingers) sits in an n-tap ring on ``vrect`` and a
+p-tap ring, and the clamp core's NMOS switch (W 1.9 um, L 0.15 um) in a
+p-tap ring on ``vss`` and an n-well ring on ``vdd``. ``pgnd`` taps no
+substrate in the clamp core.
+
+In the bias the 21 PMOS mirror units of W 1.2 um and L 10 um lie in one row
+with a dummy at each end, XM3 and XM4 placed so that both centroids fall on
+the middle unit, and the 12 NMOS units likewise. The six resistor segments
+of W 0.35 um and L 120 um run side by side with a dummy segment at each
+end. The start-up branch, the ready detector, the logic and the three MIM
+capacitors lie apart from the matched devices.
+
+In the passive bridge each of the four devices sits in its own tap ring,
+the PMOS in an n-tap ring on ``vrect`` with a p-tap ring on ``pgnd``
+outside it, and the NMOS in a p-tap ring on ``pgnd`` with an n-well ring on
+``vrect`` outside it, so that a terminal driven a diode drop beyond a rail
+injects into a collector ring and not into the neighbouring blocks. The
+rings are at least 2 um apart and at least 2 um from the cell's edges.
 
 .. image:: forward_core_layout.png
+
+.. image:: clamp_core_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: coldstart_bridge_layout.png
 
 10. Noise
 =========

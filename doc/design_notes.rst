@@ -479,6 +479,51 @@ fault rebuilds the drawing that it patches, and each still fails its row
 on the extraction (``started = 0`` at slow, 1.87 uA quiescent current at
 1.8 V, tt).
 
+1.38 Cost of the extracted units
+--------------------------------
+
+With the clamp cores, the bias and the passive bridge drawn, one run of
+every sign-off configuration took 255 CPU-minutes, against 103 in the
+last CI run before them, on a machine that also ran the crossing study.
+``rated`` at tt took 672 s against about 270 s. Magic writes every drawn
+unit as an instance of its own (131 in a forward core, 130 in a clamp
+core, 74 in the bias and 32 in the bridge), and in a run of
+``quiescent`` a Newton step cost 4.4 ms against 2.2 ms before. Without
+the extracted capacitors it cost 3.0 ms, so the units are the larger
+share. The rectifier now simulates each extraction with its exactly
+parallel units merged by ``layout/merge_units.py``. A group of N units
+becomes one instance with m = N and mult = N, and the kit's models divide
+the mismatch draw by the square root of l w mult. Over 40 seeds, eight
+separate W 0.5 um units and one such instance gave the same mean current
+and a spread of 3.09 % against 3.14 %, where m = 8 alone gave 7.99 %. W
+stays the unit's, so each unit keeps the corner shift of note 1.36. The
+device counts fall to 28, 28, 48 and 4. The configurations of the blocks
+alone still simulate Magic's netlist as it is.
+
+1.39 Idle chatter without wire loads
+------------------------------------
+
+Once the estimated loads of the drawn blocks' nets were dropped, 1 ms of
+``quiescent`` at fast on the unmerged extraction took 27,972 Newton
+iterations at 926 time points, against 2,650 at 196 points with the
+estimates, and any one group of them restored the count. At tt the same
+bench returned 2.5 uA into the supplies in its second state and printed
+the first state's 0.325 uA as the larger of the two. The bench now
+prints no figure when a state draws a negative current, and on the
+merged extraction it gives 0.875 uA at tt in 8 s of CPU.
+
+1.40 Block runs ahead of the drawn bias
+---------------------------------------
+
+``model_curves`` stopped at slow because ``ready`` was low at the start of
+the first static ramp, and then because no switch of the trip fixture
+opened. The block runs waited 60 us after a supply step before the static
+ramp and the tester's rise, and the half-bridge fixtures of the trip
+readings, the offset bench and the core trim lifted the terminal at 40 us.
+At slow the drawn bias asserts ``ready`` 86 us after the step, against
+42 us as schematic (a direct ngspice run of the bias alone at ss, 1.2 V
+and 0 C). All three now wait 150 us.
+
 2. Simulation cost
 ==================
 

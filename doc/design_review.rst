@@ -303,4 +303,8 @@ of the clamp cores, the bias and the passive bridge.
        at tt gave 93.0315 % against 93.0309 % and the same rail (1.4452 V),
        in two runs outside CI on the commit "Plant the diode-column typo
        in the shared core drawing in place of the schematic diode slip".
-     - The two ``rated`` runs named in the fix.
+       Without them the unmerged extraction chattered at idle, and
+       ``quiescent`` printed a false figure (design note 1.39). It now
+       refuses a state with negative current.
+     - The two ``rated`` runs named in the fix; ``quiescent`` on the merged
+       extraction.

@@ -11,130 +11,143 @@ decoded with bit 3 low-active, so a part with every pin low runs at mid
 code 8.
 
 ```
-            ina ──┬─ forward_core a (comparator, trim DAC, PMOS) ── vrect
+            ina ──┬─ forward_core a* (comparator, trim DAC, PMOS) ── vrect
    piezo          │    └─ forward_driver a (one-shot, interlock, gate drive)
-  Ip, Cp, Rp      ├─ clamp_core a   (comparator, trim DAC, NMOS) ─── pgnd
+  Ip, Cp, Rp      ├─ clamp_core a*   (comparator, trim DAC, NMOS) ─── pgnd
                   │    └─ clamp_driver a
-            inb ──┼─ forward_core b, forward_driver b ──────────── vrect
-                  ├─ clamp_core b, clamp_driver b ──────────────── pgnd
-                  └─ coldstart_bridge (4 diode-connected LVT devices)
+            inb ──┼─ forward_core b*, forward_driver b ──────────── vrect
+                  ├─ clamp_core b*, clamp_driver b ──────────────── pgnd
+                  └─ coldstart_bridge* (4 diode-connected LVT devices)
 
    vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
-   bias (beta multiplier, start-up, ready) ── en, vdd, vss
+   bias* (beta multiplier, start-up, ready) ── en, vdd, vss
+
+   * drawn in layout/ and simulated from its extraction
 ```
 
 ## Results
 
-The figures below come from the clean-clone CI run of the commit "Run the
-sign-off five jobs at a time with the longest project rows first and the
-drawn core beside it; datasheet start-up, trim decoding and model
-sections" (`signoff run`), unless a row names another run. The final
-clean-clone CI run, of the commit "State the measured hysteresis beside
-the wake stack", printed the same value for every row. In that run the
-two forward cores are simulated from their drawn and extracted layout and
-every other block from its schematic.
+The figures below come from one run of every sign-off configuration
+(`signoff run`, as `.ci/run` calls it) on a clean clone of the commit
+"Simulate each drawn block from its extraction with the parallel units
+merged, and plant the layout slips in the block configurations", unless a
+row names another run. In that run the forward cores, the clamp cores, the
+bias and the passive bridge are simulated from their drawn layout,
+extracted by Magic with its parallel units merged, and the four drivers
+from their schematic. The final clean-clone CI run under "CI time"
+printed the same value for every row.
 
 The rated point at tt (1.5 V, 27 C) is given below.
 
-| Figure | Forward cores extracted | Limit | Bench |
+| Figure | Drawn blocks extracted | Limit | Bench |
 |---|---|---|---|
 | Efficiency, rated source into 60 kohm, after trim | 93.03 % | at least 70 % (stretch 80 %) | `rated` |
-| Rail, rail settled to its own level | 1.4457 V | 1.2 to 1.8 V | `rated` |
-| Remaining rail drift a cycle | 0.053 mV | under 1 mV | `rated` |
-| Time points a steady-state cycle | 1,040 | about 1,000 | `rated` |
+| Rail, rail settled to its own level | 1.4451 V | 1.2 to 1.8 V | `rated` |
+| Remaining rail drift a cycle | 0.13 mV | under 1 mV | `rated` |
+| Time points a steady-state cycle | 988 | about 1,000 | `rated` |
 | Reverse charge, sum over the conduction paths | 0.0095 % | at most 2 % | `rated` |
-| Rail after cold start into 60 kohm, 100 ms | 1.4241 V | 1.2 to 1.8 V | `typical` |
+| Rail after cold start into 60 kohm, 100 ms | 1.4238 V | 1.2 to 1.8 V | `typical` |
 | Quiescent current at 1.8 V | 0.875 uA | at most 1.5 uA | `quiescent` |
 
 Across the three corners (tt at 1.5 V and 27 C, slow at ss, 1.2 V and 0 C
-with high R and C, fast at ff, 1.8 V and 70 C with low R and C) the same CI
+with high R and C, fast at ff, 1.8 V and 70 C with low R and C) the same
 run gave the worst figures below.
 
-| Figure | Worst | Where | Limit | Bench |
+| Figure | Worst, drawn blocks extracted | Where | Limit | Bench |
 |---|---|---|---|---|
-| Efficiency with the rail held at 1.2 V and 1.8 V, after trim | 90.54 % | fast, 1.2 V | at least 55 % | `efficiency` |
-| Reverse charge, sum over the conduction paths, after trim | 1.657 % | fast, 1.8 V | at most 2 % | `efficiency` |
-| Rail, rated source into 60 kohm | 1.4306 V to 1.4501 V | fast, slow | 1.2 to 1.8 V | `rated` |
+| Efficiency with the rail held at 1.2 V and 1.8 V, after trim | 90.58 % | slow, 1.2 V | at least 55 % | `efficiency` |
+| Reverse charge, sum over the conduction paths, after trim | 1.747 % | fast, 1.8 V | at most 2 % | `efficiency` |
+| Rail, rated source into 60 kohm | 1.4330 V to 1.4476 V | fast, slow | 1.2 to 1.8 V | `rated` |
 | Gate edges of every switch a cycle | 2 | every corner and rail | exactly 2 | `efficiency` |
 | Passive rail from 0 V into 120 kohm | 1.300 V at the stop | slow | at least 1.2 V | `coldstart` |
 | Takeover from 0 V into 120 kohm | every switch, once a cycle | slow | once a cycle | `coldstart` |
-| Bias loop gain margin | 7.28 dB | fast | above 0 dB | `bias_loop` |
-| Late clamp released by its twin, lag to its partner | 0 held cycles, 0.009 us | fast | 0 cycles, 1 us | `twin_release` |
+| Bias loop gain margin | 7.08 dB | fast | above 0 dB | `bias_loop` |
+| Late clamp released by its twin, lag to its partner | 0 held cycles, 0.008 us | fast | 0 cycles, 1 us | `twin_release` |
 
 The reverse charge is the sum of the backward charge of each conduction
 path (each forward switch, each clamp and the passive bridge), read by an
 ammeter on every conduction device in a copy of the netlist that the bench
-writes. In the worst case 1.444 % of it is leakage of the passive bridge
+writes. In the worst case 1.503 % of it is leakage of the passive bridge
 from the rail into the low terminal, and the rail pin, which nets that
-leak against the other terminal's forward current, reads 0.332 %.
+leak against the other terminal's forward current, reads 0.339 %. The
+drawn bridge leaks more than its schematic did (design note 1.36).
 
 The bridge must start into every load that holds the rail inside its range
 once active. The rows below cover start-up and the weak source, from the
 same run.
 
-| Figure | Value | Where | Limit | Bench |
+| Figure | Drawn blocks extracted | Where | Limit | Bench |
 |---|---|---|---|---|
-| Wake level of the bias on `vdd` | 1.013 V, 0.975 V, 0.905 V | slow, tt, fast | at most 1.04 V | `bias_startup` |
-| Start from 0 V into 48 kohm: `ready` at, highest rail | 1.009 V, 1.212 V | slow | rail at least 1.2 V, every switch once a cycle | `heavy_start` |
-| Restart after a 20 ms source gap: lowest rail, `ready` fell and rose | 0.695 V and 0.698 V, both | tt, slow | `ready` falls and rises, every switch once a cycle | `restart` |
+| Wake level of the bias on `vdd` | 1.026 V, 0.977 V, 0.896 V | slow, tt, fast | at most 1.04 V | `bias_startup` |
+| Start from 0 V into 48 kohm: `ready` at, highest rail | 1.016 V, 1.211 V | slow | rail at least 1.2 V, every switch once a cycle | `heavy_start` |
+| Restart after a 20 ms source gap: lowest rail, `ready` fell and rose | 0.695 V and 0.697 V, both | tt, slow | `ready` falls and rises, every switch once a cycle | `restart` |
 | Every trim pin low, 15 uA source, rail held at 1.4 V | 2 gate edges a cycle | every corner | exactly 2 | `unprogrammed_weak` |
 | Every comparator at code 0, 15 uA source, rail held at 1.4 V | 0 gate edges, pair held closed | tt | exactly 2 (open) | `latest_codes_weak` |
 
-The heaviest load into which the bridge starts from 0 V is 44.4 kohm at
-slow, 41.5 kohm at tt and 37.2 kohm at fast (`make start-load`, run outside
-CI on the commit "Close the threshold-reading item on the fixture
-evidence"), and the load that holds 1.2 V once active at slow is
-47.2 kohm.
+The heaviest load into which the bridge starts from 0 V is 45.0 kohm at
+slow, 41.5 kohm at tt and 36.7 kohm at fast, and the load that holds 1.2 V
+once active at slow is 47.4 kohm (`make start-load`, run outside CI on the
+same commit and the same drawn blocks).
 
 Mismatch is run at tt over 20 fixed seeds in one-core fixtures, each seed
 in one run that holds the trim procedure and every threshold reading. The
-figures below are from the same CI run. The static trip point and the
+figures below are from the same run. The static trip point and the
 turn-off delay are means over both comparators of a type.
 
-| Figure | Forward a | Forward b | Clamp a | Clamp b | Limit |
+| Figure, drawn blocks extracted | Forward a | Forward b | Clamp a | Clamp b | Limit |
 |---|---|---|---|---|---|
-| Offset sigma before trim | 1.66 mV | 1.75 mV | 1.23 mV | 0.80 mV | reported |
-| Sigma over the trim half range | 0.117 | 0.121 | 0.117 | 0.077 | at most 0.25 |
-| Largest trimmed turn-off threshold, any comparator and seed | 1.53 mV (forward b, seed 11) | | | | at most 3 mV |
-| Static trip point after trim, mean | +0.56 mV | | +0.37 mV | | |
-| Turn-off delay at the rated slope, mean | 4.17 us | | 1.59 us | | |
+| Offset sigma before trim | 1.58 mV | 2.16 mV | 1.05 mV | 0.88 mV | reported |
+| Sigma over the trim half range | 0.112 | 0.152 | 0.100 | 0.084 | at most 0.25 |
+| Largest trimmed turn-off threshold, any comparator and seed | 2.10 mV (forward a, seed 19) | | | | at most 3 mV |
+| Static trip point after trim, mean | +0.50 mV | | +0.50 mV | | |
+| Turn-off delay at the rated slope, mean | 4.00 us | | 3.36 us | | |
 
-One forward core (comparator, local bias, trim DAC and power switch) is
-drawn by `layout/forward_core.py` and signed off on its own in
-`signoff/forward_core.toml`. The same CI run gave the figures below, and
-the drawing is shown in `doc/forward_core_layout.png`.
+The clamp's turn-off delay rose from 1.59 us on the schematic to 3.36 us
+on the extraction, which the trim takes up.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Magic DRC errors | 0 | 0 |
-| netgen LVS | match | match |
-| Area | 1115 um2 (48.6 x 23.0 um) | |
-| Trimmed threshold, extracted core in a half-bridge fixture, 20 seeds | 0.86 mV worst (seed 7) | at most 3 mV |
+Four blocks are drawn by hand-placed gdstk scripts in `layout/` and signed
+off on their own, each in its configuration in `signoff/` with its locked
+row, on Magic's extraction as it is. The same run gave the figures below,
+and the drawings are shown in `doc/`.
+
+| Block | Magic DRC errors | netgen LVS | Area | Own row | Figure | Limit |
+|---|---|---|---|---|---|---|
+| `forward_core` | 0 | match | 1115 um2 (48.6 x 23.0 um) | trimmed threshold in a half-bridge fixture, 20 seeds, tt | 1.64 mV worst (seed 5) | at most 3 mV |
+| `clamp_core` | 0 | match | 1047 um2 (48.3 x 21.7 um) | as above | 0.97 mV worst (seed 19) | at most 3 mV |
+| `bias` | 0 | match | 6514 um2 (138.6 x 47.0 um) | start-up on supply ramps of 20 ms and 10 us, every corner | starts; wake 1.023, 0.977, 0.896 V (slow, tt, fast) | starts |
+| `coldstart_bridge` | 0 | match | 832 um2 (29.3 x 28.4 um) | passive rail from 0 V into 120 kohm, bridge alone, slow | 1.300 V at the stop, 32.7 ms | at least 1.2 V |
+
+The estimated wire loads of the nets of the drawn blocks are no longer in
+the top, so the routes between blocks are in no figure until the top is
+drawn. With them put back, `rated` at tt moved by 0.0006 points (review
+row R21).
 
 The loss model (`model/`) takes its parameters from block runs at the
 same corner and predicts the rated point at tt as below, beside a
 transistor run of the whole rectifier at the codes that the model's own
-trim picked (bench `model`, in the same CI run).
+trim picked (bench `model`, in the same run).
 
-| Figure | Model | Transistors, forward cores extracted | Limit |
+| Figure | Model | Transistors, drawn blocks extracted | Limit |
 |---|---|---|---|
 | Efficiency | 93.42 % | 93.03 % | within 3 points of each other |
-| Rail | 1.457 V | 1.446 V | |
+| Rail | 1.457 V | 1.445 V | |
 | Trim codes (forward a, b, clamp a, b) | 8, 8, 8, 8 | accepted, no miss | no miss (stretch) |
 
-The datasheet is `doc/datasheet.rst`, with its curves made by
-`make model datasheet`.
+The datasheet is `doc/datasheet.rst`. Its curves, made by
+`make model datasheet`, are from the runs that each caption names, on the
+design before the clamp cores, the bias and the bridge were drawn.
 
 Range crossings outside the sign-off corners (ss at 70 C and 1.2 V, ff at
 0 C and 1.8 V, ff at 70 C and 1.2 V, and the resistor and capacitor corner
 against the transistors) are recorded in `doc/corners.rst`, each with the
 command that made it. They were run again outside CI (`make crossings`)
-on the commit "State that the four-job CI run shared the machine", whose
-circuits are those of the CI run: 30 runs, 60 rows judged, none missed.
-The integration setting is checked against a run with ten times tighter
-tolerances (`make reference`, outside CI), repeated on this design: gate
-edges within 0.036 us and efficiencies within 0.013 points at tt, slow and
-fast (section 2 of `doc/design_notes.rst`).
+on the same commit: 30 runs, 60 rows judged, one missed. The drawn bias
+wakes at 1.0436 V at ss, 1.2 V and 0 C with low resistors and capacitors,
+over the 1.04 V of the project row `wake_level`, and the case is listed in
+`signoff/pending`. The integration setting was checked against a run with
+ten times tighter tolerances (`make reference`, outside CI) on the design
+before the clamp cores, the bias and the bridge were drawn, and that
+check was not repeated on this design.
 
 Every row that is not met, and every part not built yet, is listed with its
 reason in `signoff/pending`.
@@ -143,25 +156,29 @@ reason in `signoff/pending`.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. It judges every row of
-`signoff/rectifier.toml` and `signoff/forward_core.toml` against the locked
-limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff/rectifier.toml` and of the four block configurations
+(`forward_core`, `clamp_core`, `bias` and `coldstart_bridge`) against the
+locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list. The rectifier simulates the merged extraction that
+`layout/merge_units.py` writes from `signoff extract`, which the
+configuration names with its `extracted` key, and the block configurations
+simulate Magic's netlist as it is.
 
 Three planted faults, each a patch in `tests/faults/` that the sign-off
-applies to a copy, check that the checks can fail. The table below lists
-them with the row that each must turn from met to failing.
+applies to a copy, check that the checks can fail. Each patches a layout
+script, because a slip in a schematic of a drawn block would reach only
+the reference of LVS (design note 1.37). The table below lists them with
+the item that each must turn from passing to failing.
 
-| Patch | Slip | Row that fails |
-|---|---|---|
-| `bias_startup_slip.patch` | start-up injector gate tied to its source | `bias_startup` at slow |
-| `clamp_diode_units.patch` | clamp core's local bias diode entered with 2 units in place of 8 | `quiescent` |
-| `swapped_steering_buses.patch` | the two trim steering buses of the drawn core swapped in the layout script | LVS of `forward_core` |
+| Patch | Slip | Configuration | Item that fails |
+|---|---|---|---|
+| `bias_startup_slip.patch` | start-up injector's gate wired to `vgn` in the drawn bias | `bias` | `bias_startup` at slow |
+| `diode_column_typo.patch` | a diode column of the shared current array typed as a reference column | `clamp_core` | LVS |
+| `swapped_steering_buses.patch` | the two trim steering buses of the forward core swapped | `forward_core` | LVS |
 
-The clamp diode slip also moves the model. In a run of the `model` bench
-at tt on a patched copy of the commit named in "Results", outside CI, the
-quiescent current rose to 1.68 uA at 1.8 V, the control loss from 1.18 to
-2.18 uW, and the model efficiency from 93.42 % to 90.48 % (transistors
-89.02 %).
+On Magic's extraction of the patched cores, outside CI, the diode column typo
+also raised the quiescent current to 1.87 uA at 1.8 V and tt.
 
 ## Use
 
@@ -169,14 +186,14 @@ The commands below build and check the design.
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Python packages, runs the tests (`python3 -m pytest`), draws the forward core, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make typical` | the whole rectifier from cold start into the rated load at tt, after installing the Python packages and drawing the forward core |
+| `.ci/run` | installs the Python packages, runs the tests (`python3 -m pytest`), draws and extracts the four drawn blocks, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make typical` | the whole rectifier from cold start into the rated load at tt, after installing the Python packages and drawing the blocks |
 | `make setup` | installs numpy, pytest, matplotlib and gdstk from PyPI once, which every target below does first |
 | `make start-load` | the heaviest start-up load at tt, slow and fast, and the load that holds 1.2 V once active at slow, kept in `build/start_load/` |
-| `make layout` | draws the forward core into `build/layout/forward_core.gds` |
-| `make layout-plot` | redraws `doc/forward_core_layout.png` |
-| `make signoff` | draws the core and signs off both configurations |
-| `make corners` | the sign-off of both configurations, the range crossings and the reference run |
+| `make layout` | draws the forward core, clamp core, bias and passive bridge into `build/layout/`, extracts each (`signoff extract`) and writes the extraction with its parallel units merged into `build/merged/` |
+| `make layout-plot` | redraws the four layout plots in `doc/` |
+| `make signoff` | draws the blocks and signs off every configuration |
+| `make corners` | the sign-off of every configuration, the range crossings and the reference run |
 | `make crossings` | the range crossings alone, written to `doc/corners.rst` |
 | `make reference` | the integration setting against its reference at tt, slow and fast |
 | `make model` | the model bench with its curves and transistor end points at tt, slow and fast, kept in `build/model/` |
@@ -198,7 +215,7 @@ flow.
 |---|---|
 | `cells/` | one block a file: `forward_core`, `clamp_core`, `forward_driver`, `clamp_driver`, `bias`, `coldstart_bridge`, and the top `rectifier` |
 | `benches/` | ngspice decks, command benches (trim, offset, core trim, reference, crossings), the piezo source and board, and the measurement code |
-| `layout/` | the forward core's gdstk script and its plot |
+| `layout/` | the gdstk scripts of the forward core, clamp core, bias and passive bridge, their shared drawing and core parts, the unit merger and the plot script |
 | `model/` | the loss and error model and its trim procedure |
 | `tables/` | gm/ID and driver delay tables with their generator |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
