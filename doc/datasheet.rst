@@ -35,16 +35,18 @@ driver.
 
 ::
 
-            ina ──┬─ forward_core a (comparator, trim DAC, PMOS) ── vrect
+            ina ──┬─ forward_core a* (comparator, trim DAC, PMOS) ── vrect
    piezo          │    └─ forward_driver a (one-shot, interlock, gate drive)
-  Ip, Cp, Rp      ├─ clamp_core a   (comparator, trim DAC, NMOS) ─── pgnd
+  Ip, Cp, Rp      ├─ clamp_core a*   (comparator, trim DAC, NMOS) ─── pgnd
                   │    └─ clamp_driver a
-            inb ──┼─ forward_core b, forward_driver b ──────────── vrect
-                  ├─ clamp_core b, clamp_driver b ──────────────── pgnd
-                  └─ coldstart_bridge (4 diode-connected LVT devices)
+            inb ──┼─ forward_core b*, forward_driver b ──────────── vrect
+                  ├─ clamp_core b*, clamp_driver b ──────────────── pgnd
+                  └─ coldstart_bridge* (4 diode-connected LVT devices)
 
    vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
-   bias (beta multiplier, start-up, ready) ── en, vdd, vss
+   bias* (beta multiplier, start-up, ready) ── en, vdd, vss
+
+   * drawn (section 9) and simulated from its extraction
 
 A closed switch stays closed until its comparator sees the current fall
 through its trimmed threshold, and it then stays open until the comparator
@@ -90,7 +92,7 @@ The top cell ``rectifier`` has the pins below. The trim pins are static.
 
 The table below holds every row of the specification and the project's
 start-up and weak-source rows. Unless a row names another run, the
-transistor figures come from the sign-off run
+transistor figures come from the final clean-clone CI run
 (``signoff run`` of ``signoff/rectifier.toml`` and of the four block
 configurations) of the commit named in the README. The corners are tt (tt, 1.5 V, 27 C), slow (ss, 1.2 V, 0 C, high
 resistors and capacitors) and fast (ff, 1.8 V, 70 C, low resistors and
@@ -160,19 +162,19 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Trimmed offset, drawn clamp core
      - as above
      - at most 3 mV
-     - 0.97 mV worst (seed 19)
+     - 0.96 mV worst (seed 19)
      -
      - ``core_trim``
    * - Offset sigma before trim
      - forward a, forward b, clamp a, clamp b, code 8, 20 seeds, tt
      - reported
-     - 1.58, 2.16, 1.05, 0.88 mV
+     - 1.57, 2.16, 1.05, 0.88 mV
      -
      - ``offset``
    * - Sigma over the trim half range
      - as above
      - at most 0.25
-     - 0.112, 0.152, 0.100, 0.084
+     - 0.111, 0.152, 0.100, 0.084
      -
      - ``offset``
    * - Quiescent current
@@ -294,13 +296,13 @@ range over both comparators of a type (``offset``, same run).
      - Clamp
    * - Static trip point
      - +0.50 mV (-0.37 to +2.47)
-     - +0.50 mV (-0.30 to +1.37)
+     - +0.53 mV (-0.14 to +1.37)
    * - Turn-off delay
-     - 4.00 us (3.65 to 4.46)
+     - 4.05 us (3.64 to 4.53)
      - 3.36 us (3.00 to 3.67)
    * - Turn-off threshold
-     - +0.11 mV (-0.75 to +2.10)
-     - +0.25 mV (-0.54 to +1.14)
+     - +0.11 mV (-0.74 to +2.10)
+     - +0.28 mV (-0.38 to +1.14)
 
 The clamp's delay is about twice that of its schematic (1.59 us) on the
 extraction, and the trim takes it up with the static trip point. The
@@ -325,20 +327,22 @@ The limits below hold for every use of the IP.
    * - Source
      - rated 50 uA peak at 500 Hz, 2 nF, 1 Mohm
    * - Load for a start from 0 V
-     - at least 44.4 kohm (slow), 41.5 kohm (tt), 37.2 kohm (fast)
+     - at least 45.0 kohm (slow), 41.5 kohm (tt), 36.7 kohm (fast)
 
 The bridge starts from 0 V only while the passive rail into the load passes
 the wake level of the bias. The heaviest load into which it starts was
 found at each corner by the ``start_load`` study (``make start-load``,
 ``signoff sim benches/studies.toml start_load --corner C`` on commit
-"Close the threshold-reading item on the fixture evidence", schematic
-blocks with the forward cores extracted). Each step of its bisection
+"Simulate each drawn block from its extraction with the parallel units
+merged, and plant the layout slips in the block configurations", drawn
+blocks extracted, drivers as schematic). Each step of its bisection
 starts 30 mV under the wake level and counts as a start when ``ready``
 rises within 30 ms and stays high. The load that holds 1.2 V once the
-bridge is active is 47.2 kohm at slow (25.40 uA into a rail held at
+bridge is active is 47.4 kohm at slow (25.34 uA into a rail held at
 1.2 V, ``held_rail`` study, same commit), so every load of the rail range
 starts at every corner. The wake and sleep levels on ``vdd`` are given
-below, from ``bias_startup`` (20 ms supply ramp, bias alone).
+below, from ``bias_startup`` (20 ms supply ramp, drawn bias alone in the
+rectifier's sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -349,23 +353,25 @@ below, from ``bias_startup`` (20 ms supply ramp, bias alone).
      - Heaviest start-up load
      - Lightest load that fails
    * - slow
-     - 1.013 V
-     - 0.922 V
+     - 1.026 V
+     - 0.928 V
+     - 45.0 kohm
      - 44.4 kohm
-     - 43.8 kohm
    * - tt
-     - 0.975 V
+     - 0.977 V
      - 0.875 V
      - 41.5 kohm
      - 40.9 kohm
    * - fast
-     - 0.905 V
-     - 0.797 V
-     - 37.2 kohm
+     - 0.896 V
+     - 0.789 V
      - 36.7 kohm
+     - 36.2 kohm
 
 At slow the margin between the load that holds 1.2 V and the heaviest
-start-up load is about 6 %. Below the sleep level the drivers hold every
+start-up load is about 5 %. At the range crossing of ss, 1.2 V and 0 C
+with low resistors and capacitors the drawn bias wakes at 1.044 V, over
+the project's 1.04 V, which is an open item (``doc/corners.rst``). Below the sleep level the drivers hold every
 switch open, and the bridge takes over again once the passive path has
 lifted the rail past the wake level (``restart``, section 4).
 
@@ -505,22 +511,21 @@ once a cycle.
 Efficiency against the held rail and against the source amplitude at the
 rated load, at the three corners, is given below. The lines are model
 figures and the points are transistor runs at the model's codes, with the
-forward cores extracted, at each end of the sweep (``make model``).
+drawn blocks extracted, at each end of the sweep (``make model``).
 
 .. image:: efficiency_rail.png
 
 .. image:: efficiency_source.png
 
 The table below sets the model beside the transistor end points of the
-curves (bench ``model_curves`` at each corner, outside CI, on commit "Read a
-static trip point once more with a longer lead when the switch opens too
-early for a reading", forward cores extracted). The model holds within
-0.6 points at tt and slow. At fast it reads 1.0 to 2.0 points high. There
-the transistors count 1.0 to 1.4 % of reverse charge at the model's codes
-(code 9 on every comparator), most of it leakage of the passive bridge
-from the rail into the low terminal, for which the model has no term. At
-fast and 42 uA the transistor rail settles at 1.193 V, just under the
-range, where the model's rail is 1.216 V.
+curves (bench ``model_curves`` at each corner, outside CI, on the commit
+named in the README, drawn blocks extracted and drivers as schematic). The
+model holds within 0.6 points at tt and slow. At fast it reads 1.0 to 2.0
+points high. There the transistors count 1.0 to 1.5 % of reverse charge at
+the model's codes (code 9 on every comparator), most of it leakage of the
+passive bridge from the rail into the low terminal, for which the model
+has no term. At fast and 42 uA the transistor rail settles at 1.195 V,
+just under the range, where the model's rail is 1.218 V.
 
 .. list-table::
    :header-rows: 1
@@ -535,38 +540,38 @@ range, where the model's rail is 1.216 V.
    * - Rail held at 1.2 V
      - 91.22 %
      - 91.16 %
-     - 90.62 %
-     - 90.75 %
-     - 91.57 %
-     - 90.55 %
+     - 90.48 %
+     - 90.56 %
+     - 91.75 %
+     - 90.73 %
    * - Rail held at 1.8 V
      - 94.22 %
-     - 93.67 %
-     - 94.49 %
-     - 94.05 %
-     - 93.88 %
-     - 91.87 %
+     - 93.69 %
+     - 94.31 %
+     - 93.85 %
+     - 94.10 %
+     - 92.12 %
    * - 42 uA into 60 kohm
      - 91.64 %
      - 91.24 %
-     - 91.38 %
-     - 91.12 %
-     - 91.72 %
-     - 90.12 %
+     - 91.17 %
+     - 90.84 %
+     - 91.96 %
+     - 90.36 %
    * - 60 uA into 60 kohm
      - 94.51 %
      - 94.10 %
-     - 94.68 %
-     - 94.33 %
-     - 94.28 %
-     - 92.78 %
+     - 94.53 %
+     - 94.16 %
+     - 94.45 %
+     - 92.96 %
    * - 50 uA into 60 kohm (rated)
      - 93.42 %
      - 93.03 %
-     - 93.51 %
-     - 93.19 %
-     - 93.25 %
-     - 91.75 %
+     - 93.34 %
+     - 92.98 %
+     - 93.46 %
+     - 91.96 %
 
 The threshold of each comparator kind against its code, from the block runs
 at tt, is shown below. The static trip point is read where the switch
@@ -591,7 +596,7 @@ device and wire is placed by hand. The two drivers and the top are not
 drawn yet. Each drawn block is clean in Magic DRC and in the kit's KLayout
 deck, matches its schematic in netgen LVS, and is signed off on its own by
 its configuration in ``signoff/``. The table below gives the figures of
-the sign-off run named in section 4.
+the CI run named in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +612,7 @@ the sign-off run named in section 4.
    * - ``clamp_core``
      - 48.3 x 21.7 um
      - 1047 um2
-     - trimmed threshold 0.97 mV worst (seed 19), at most 3 mV
+     - trimmed threshold 0.96 mV worst (seed 19), at most 3 mV
    * - ``bias``
      - 138.6 x 47.0 um
      - 6514 um2

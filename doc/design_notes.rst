@@ -462,9 +462,12 @@ effect. Held at 1.8 V at ff and 70 C with its terminal at 0 V, one side
 leaks 0.286 uA as the schematic's card of W 40 um in eight fingers and
 0.391 uA as the drawn bridge or as eight W 5 um instances, so the bridge's
 share of the reverse charge rose with the drawing. The drawn units are
-the true devices and no circuit was changed. The wake row keeps 17 mV of
+the true devices and no circuit was changed. The wake row keeps 14 mV of
 margin at slow, and the figures of the datasheet come from the
-extraction.
+extraction. At the range crossing of ss, 1.2 V and 0 C with low
+resistors and capacitors the drawn bias wakes at 1.044 V against 1.031 V
+as schematic, over the 1.04 V of the wake row, which stays open in
+``signoff/pending`` until the wake stack is shortened.
 
 1.37 Planted slips moved into the drawings
 ------------------------------------------
@@ -475,9 +478,13 @@ patch reaches only the reference of LVS, and the rows that the faults
 were written for would still be met. The start-up slip now wires the
 injector's gate to ``vgn`` in ``layout/bias.py``, and the diode slip types
 one diode column of the shared current array as a reference column. Each
-fault rebuilds the drawing that it patches, and each still fails its row
-on the extraction (``started = 0`` at slow, 1.87 uA quiescent current at
-1.8 V, tt).
+fault rebuilds the drawing that it patches. Both sit in the block
+configurations, because the rectifier simulates the merged netlist of
+note 1.38, which ``signoff extract`` writes only for a layout that matches
+its schematic. The start-up slip fails ``bias_startup`` at slow on the
+extraction (``started = 0``), and the diode slip fails LVS of the clamp
+core. On Magic's extraction of both patched cores the diode slip also
+raised the quiescent current to 1.87 uA at 1.8 V and tt.
 
 1.38 Cost of the extracted units
 --------------------------------
@@ -606,6 +613,12 @@ With those rows moved to the front of the project rows, five jobs and the
 drawn core's configuration beside the rectifier, the same benches took
 106 CPU-minutes in 22 minutes. The per-run cost with five runs at once is
 within 2 % of that with four (the runs above).
+
+With the clamp cores, the bias and the passive bridge drawn and Magic's
+netlists simulated as they are, one run of every configuration took 255
+CPU-minutes (note 1.38). With the parallel units merged, the final
+clean-clone CI took 81 CPU-minutes in 16 minutes. The reference run has
+not been repeated on the drawn blocks.
 
 3. Runs of the first cut
 ========================

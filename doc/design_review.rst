@@ -275,12 +275,15 @@ of the clamp cores, the bias and the passive bridge.
        separate units, the bias woke 10 mV later at slow (1.023 V against
        1.013 V) and the passive bridge leaked 37 % more at fast.
      - medium
-     - None in the circuit. Every row is judged on the extraction, where
-       the wake keeps 17 mV of margin at slow and the reverse charge stays
-       under its limit (design note 1.36).
+     - None in the circuit yet. Every row is judged on the extraction,
+       where the wake keeps 14 mV of margin at slow and the reverse charge
+       stays under its limit (design note 1.36). At the crossing of ss,
+       1.2 V and 0 C with low resistors and capacitors the wake is
+       1.044 V, over the project's 1.04 V, and stands in
+       ``signoff/pending``.
      - ``bias_startup`` (row ``wake_level``), ``heavy_start`` and
        ``efficiency`` (row ``reverse_charge``) on the extracted bias and
-       bridge.
+       bridge; ``make crossings`` (``doc/corners.rst``).
    * - R20
      - The input device of each comparator has its source on the terminal,
        outside any guard ring. Before ``ready`` the passive bridge drives a

@@ -27,15 +27,13 @@ code 8.
 
 ## Results
 
-The figures below come from one run of every sign-off configuration
-(`signoff run`, as `.ci/run` calls it) on a clean clone of the commit
-"Simulate each drawn block from its extraction with the parallel units
-merged, and plant the layout slips in the block configurations", unless a
-row names another run. In that run the forward cores, the clamp cores, the
-bias and the passive bridge are simulated from their drawn layout,
-extracted by Magic with its parallel units merged, and the four drivers
-from their schematic. The final clean-clone CI run under "CI time"
-printed the same value for every row.
+The figures below come from the final clean-clone CI run under "CI time",
+of the commit "Wait 150 us for the drawn bias in the block runs and
+fixtures, rerun the crossings, and record the drawn blocks in the README,
+datasheet, review and notes", unless a row names another run. In that run
+the forward cores, the clamp cores, the bias and the passive bridge are
+simulated from their drawn layout, extracted by Magic with its parallel
+units merged, and the four drivers from their schematic.
 
 The rated point at tt (1.5 V, 27 C) is given below.
 
@@ -87,7 +85,10 @@ same run.
 The heaviest load into which the bridge starts from 0 V is 45.0 kohm at
 slow, 41.5 kohm at tt and 36.7 kohm at fast, and the load that holds 1.2 V
 once active at slow is 47.4 kohm (`make start-load`, run outside CI on the
-same commit and the same drawn blocks).
+commit "Simulate each drawn block from its extraction with the parallel
+units merged, and plant the layout slips in the block configurations",
+whose circuits and benches of the whole rectifier are those of the CI
+run).
 
 Mismatch is run at tt over 20 fixed seeds in one-core fixtures, each seed
 in one run that holds the trim procedure and every threshold reading. The
@@ -96,11 +97,11 @@ turn-off delay are means over both comparators of a type.
 
 | Figure, drawn blocks extracted | Forward a | Forward b | Clamp a | Clamp b | Limit |
 |---|---|---|---|---|---|
-| Offset sigma before trim | 1.58 mV | 2.16 mV | 1.05 mV | 0.88 mV | reported |
-| Sigma over the trim half range | 0.112 | 0.152 | 0.100 | 0.084 | at most 0.25 |
+| Offset sigma before trim | 1.57 mV | 2.16 mV | 1.05 mV | 0.88 mV | reported |
+| Sigma over the trim half range | 0.111 | 0.152 | 0.100 | 0.084 | at most 0.25 |
 | Largest trimmed turn-off threshold, any comparator and seed | 2.10 mV (forward a, seed 19) | | | | at most 3 mV |
-| Static trip point after trim, mean | +0.50 mV | | +0.50 mV | | |
-| Turn-off delay at the rated slope, mean | 4.00 us | | 3.36 us | | |
+| Static trip point after trim, mean | +0.50 mV | | +0.53 mV | | |
+| Turn-off delay at the rated slope, mean | 4.05 us | | 3.36 us | | |
 
 The clamp's turn-off delay rose from 1.59 us on the schematic to 3.36 us
 on the extraction, which the trim takes up.
@@ -113,7 +114,7 @@ and the drawings are shown in `doc/`.
 | Block | Magic DRC errors | netgen LVS | Area | Own row | Figure | Limit |
 |---|---|---|---|---|---|---|
 | `forward_core` | 0 | match | 1115 um2 (48.6 x 23.0 um) | trimmed threshold in a half-bridge fixture, 20 seeds, tt | 1.64 mV worst (seed 5) | at most 3 mV |
-| `clamp_core` | 0 | match | 1047 um2 (48.3 x 21.7 um) | as above | 0.97 mV worst (seed 19) | at most 3 mV |
+| `clamp_core` | 0 | match | 1047 um2 (48.3 x 21.7 um) | as above | 0.96 mV worst (seed 19) | at most 3 mV |
 | `bias` | 0 | match | 6514 um2 (138.6 x 47.0 um) | start-up on supply ramps of 20 ms and 10 us, every corner | starts; wake 1.023, 0.977, 0.896 V (slow, tt, fast) | starts |
 | `coldstart_bridge` | 0 | match | 832 um2 (29.3 x 28.4 um) | passive rail from 0 V into 120 kohm, bridge alone, slow | 1.300 V at the stop, 32.7 ms | at least 1.2 V |
 
@@ -133,15 +134,18 @@ trim picked (bench `model`, in the same run).
 | Rail | 1.457 V | 1.445 V | |
 | Trim codes (forward a, b, clamp a, b) | 8, 8, 8, 8 | accepted, no miss | no miss (stretch) |
 
-The datasheet is `doc/datasheet.rst`. Its curves, made by
-`make model datasheet`, are from the runs that each caption names, on the
-design before the clamp cores, the bias and the bridge were drawn.
+The datasheet is `doc/datasheet.rst`. Its curves were made on the commit
+named above, with the drawn blocks extracted, by the steps of
+`make datasheet` (`model_curves` at tt, slow and fast, the 20-seed offset
+run and the cold start at tt, each run in its own clone at once, then
+`doc/plot_datasheet.py`).
 
 Range crossings outside the sign-off corners (ss at 70 C and 1.2 V, ff at
 0 C and 1.8 V, ff at 70 C and 1.2 V, and the resistor and capacitor corner
 against the transistors) are recorded in `doc/corners.rst`, each with the
 command that made it. They were run again outside CI (`make crossings`)
-on the same commit: 30 runs, 60 rows judged, one missed. The drawn bias
+on the same commit as the start-up load study: 30 runs, 60 rows judged,
+one missed. The drawn bias
 wakes at 1.0436 V at ss, 1.2 V and 0 C with low resistors and capacitors,
 over the 1.04 V of the project row `wake_level`, and the case is listed in
 `signoff/pending`. The integration setting was checked against a run with
@@ -197,7 +201,7 @@ The commands below build and check the design.
 | `make crossings` | the range crossings alone, written to `doc/corners.rst` |
 | `make reference` | the integration setting against its reference at tt, slow and fast |
 | `make model` | the model bench with its curves and transistor end points at tt, slow and fast, kept in `build/model/` |
-| `make datasheet` | the model, the 20-seed offset run, the cold start and the layout plot, then the datasheet's curves in `doc/` |
+| `make datasheet` | the model, the 20-seed offset run, the cold start and the layout plots, then the datasheet's curves in `doc/` |
 
 `.ci/run` and `make` need ngspice, the SKY130 kit under `$PDK_ROOT` and
 `signoff` on the machine, and install numpy, pytest, matplotlib and gdstk
@@ -224,38 +228,34 @@ flow.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty `HOME`, measured with
-`/usr/bin/time`, took 21.9 minutes of wall time and 102.8 CPU-minutes
-(6,125 s user and 41 s system) on 8 cores for the commit "State the
-measured hysteresis beside the wake stack", and 22.3 minutes and
-105.5 CPU-minutes for the commit named in "Results". The rectifier was
-signed off five jobs at a time, with the drawn core's configuration beside
-it on one job. It ended in `SIGNOFF OPEN`, with `latest_codes_weak_release`
-as the only failing row, which is on the pending list, and `forward_core`
-ended in `SIGNOFF PASS`. The table below splits the final run's time by
-bench. Each figure is the sum of the wall times of the bench's runs, read
-from the run folders, and each run holds one thread, so the sum stands for
-its CPU time.
+`.ci/run` on a clean clone with an empty `HOME` and a read-only copy of
+`shared/` beside it, measured with `/usr/bin/time`, took 16.4 minutes of
+wall time and 80.8 CPU-minutes (4,805 s user and 43 s system) on 8 cores
+for the commit named in "Results". The rectifier was signed off five jobs
+at a time, with the four block configurations beside it on one job each.
+It ended in `SIGNOFF OPEN`, with `latest_codes_weak_release` as the only
+failing row, which is on the pending list, and the four block
+configurations ended in `SIGNOFF PASS`. The table below splits the run's
+time by bench. Each figure is the sum of the wall times of the bench's
+runs, read from the run folders, and each run holds one thread, so the sum
+stands for its CPU time.
 
 | Work | Minutes |
 |---|---|
-| `efficiency` at 3 corners and 2 rails | 19.6 |
-| `offset`, 20 seeds in one-core fixtures at tt | 19.3 |
-| `typical` at tt and fast | 18.9 |
-| `rated` at 3 corners | 13.5 |
-| `heavy_start` at slow | 7.7 |
-| `model` at tt | 4.5 |
-| `restart` at tt and slow | 4.0 |
-| `coldstart` at slow | 3.8 |
-| `core_trim`, 20 seeds of the extracted core | 3.4 |
-| fixed-code, unequal-terminal, twin-release and weak-source benches | 9.1 |
-| `quiescent`, bias benches, planted faults, tests, layout, DRC, LVS and extraction | 0.3 |
+| `offset`, 20 seeds in one-core fixtures at tt | 15.5 |
+| `typical` at tt and fast | 13.0 |
+| `efficiency` at 3 corners and 2 rails | 12.8 |
+| `rated` at 3 corners | 9.7 |
+| `heavy_start` at slow | 6.1 |
+| `core_trim` of the clamp core and of the forward core, 20 seeds each | 8.6 |
+| `model` at tt | 3.9 |
+| `coldstart` at slow | 3.4 |
+| `restart` at tt and slow | 2.9 |
+| fixed-code, unequal-terminal, twin-release and weak-source benches | 7.8 |
+| `quiescent`, bias benches, the bridge, planted faults, tests, layout, DRC, LVS and extraction | under 1 |
 
-The run before it, of the commit "Add a make target for the start-up load
-studies" with the same benches at four jobs in the old row order, took
-122.2 CPU-minutes and 35.9 minutes. The heaviest start-up bench ran last
-in it, and for its first 11 minutes it shared the machine with a
-`model_curves` run outside CI, so its CPU time is not a clean measure. The rows of the longest project benches now come first, and
-section 2 of `doc/design_notes.rst` gives the cost of parallel runs.
-`CI_JOBS` sets the number of jobs. On 2 cores the run is expected to take
-about 55 minutes.
+The rectifier simulates each drawn block from its extraction with the
+parallel units merged (design note 1.38). With Magic's netlists as they
+are, one run of every configuration took 255 CPU-minutes. `CI_JOBS` sets
+the number of jobs. On 2 cores the run is expected to take about
+45 minutes.
