@@ -3,11 +3,8 @@
 # bias.py    Hand-drawn layout of the beta-multiplier bias
 # ----------------------------------------------------------------------------
 import sys
-from pathlib import Path
 
-import gdstk
-
-from drawing import CUT, IMPLANT, LICON_GAP, TAP_WIDTH, Drawing, poly_contact, ring, spread, via
+from drawing import CUT, IMPLANT, LICON_GAP, TAP_WIDTH, Drawing, poly_contact, ring, spread, via, write_gds
 
 DEFAULT_OUTPUT = "build/layout/bias.gds"
 
@@ -441,10 +438,7 @@ def bias():
 
 
 def main(output=DEFAULT_OUTPUT):
-    library = gdstk.Library("bias", unit=1e-6, precision=1e-9)
-    library.add(bias())
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
+    write_gds(bias(), output)
 
 
 if __name__ == "__main__":

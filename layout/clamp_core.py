@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from core_parts import CLAMP, ISLAND, WELL_MARGIN, bus, core_body, gate_pin, rectangle, write_gds
-from drawing import CUT, IMPLANT, LICON_GAP, MCON_GAP, TAP_WIDTH, VIA, Drawing, ring, spread
+from core_parts import CLAMP, ISLAND, WELL_MARGIN, bus, core_body, gate_pin, rectangle
+from drawing import CUT, IMPLANT, LICON_GAP, MCON_GAP, TAP_WIDTH, VIA, Drawing, ring, spread, write_gds
 
 DEFAULT_OUTPUT = "build/layout/clamp_core.gds"
 

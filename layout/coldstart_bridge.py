@@ -3,11 +3,10 @@
 # coldstart_bridge.py    Hand-drawn layout of the passive cold-start bridge
 # ----------------------------------------------------------------------------
 import sys
-from pathlib import Path
 
 import gdstk
 
-from drawing import CUT, IMPLANT, LICON_GAP, MCON_GAP, NPC_MARGIN, VIA, Drawing, ring, spread
+from drawing import CUT, IMPLANT, LICON_GAP, MCON_GAP, NPC_MARGIN, VIA, Drawing, ring, spread, write_gds
 
 DEFAULT_OUTPUT = "build/layout/coldstart_bridge.gds"
 BOUNDARY       = (235, 4)
@@ -189,10 +188,7 @@ def coldstart_bridge():
 
 
 def main(output=DEFAULT_OUTPUT):
-    library = gdstk.Library("coldstart_bridge", unit=1e-6, precision=1e-9)
-    library.add(coldstart_bridge())
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
+    write_gds(coldstart_bridge(), output)
 
 
 if __name__ == "__main__":

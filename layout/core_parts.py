@@ -2,7 +2,6 @@
 # core_parts.py    Drawing parts shared by the two comparator cores
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
@@ -370,10 +369,3 @@ def gate_pin(d, x, y, stop):
     d.box("via", x + 10, y + 10, x + 160, y + 160)
     d.box("m2", x - 75, y - 75, stop, y + 245)
     d.label("m2", "gate", stop - 350, y + 85)
-
-
-def write_gds(cell, output):
-    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
-    library.add(cell)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)

@@ -2,6 +2,8 @@
 # drawing.py    Boxes, contacts and tap rings for the layout scripts
 # ----------------------------------------------------------------------------
 # Coordinates are integers in nm; the kit's grid is 5 nm.
+from pathlib import Path
+
 import gdstk
 
 LAYERS = {
@@ -116,3 +118,10 @@ def ring(d, x0, y0, x1, y1, kind, metal_sides="lrbt"):
             d.box("m1", x + band, y0 - w + band, x + w - band, y1 + w - band)
             for y in spread(y0 + 80, y1 - 80, CUT, MCON_GAP):
                 d.cut("mcon", x + mid, y)
+
+
+def write_gds(cell, output):
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)

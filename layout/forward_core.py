@@ -12,8 +12,8 @@
 #   bottom      103 NMOS current units in 52 columns, dummies, p-tap ring
 import sys
 
-from core_parts import FORWARD, bus, core_body, gate_pin, write_gds
-from drawing import CUT, IMPLANT, Drawing, ring
+from core_parts import FORWARD, bus, core_body, gate_pin
+from drawing import CUT, IMPLANT, Drawing, ring, write_gds
 
 DEFAULT_OUTPUT = "build/layout/forward_core.gds"
 
