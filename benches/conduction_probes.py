@@ -35,22 +35,10 @@ def conduction_devices(text, cell):
         raise ProbeError(f"{cell}: not a cell with conduction paths")
     rule = CELLS[cell]
     found = []
-    inside = False
-    seen = False
-    for number, (_, line) in enumerate(netlist.logical_lines(text)):
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            if len(words) > 1 and words[1].lower() == cell:
-                if seen:
-                    raise ProbeError(f"{cell}: defined twice")
-                inside = seen = True
-            continue
-        if words[:1] and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        device = netlist.mos(line)
+    lines = netlist.logical_lines(text)
+    first, last = netlist.subckt_span(lines, cell)
+    for number in range(first + 1, last):
+        device = netlist.mos(lines[number][1])
         if device is None:
             continue
         name, (drain, gate, source, _), model, params = device
@@ -61,8 +49,6 @@ def conduction_devices(text, cell):
                 width = netlist.width(name, params)
                 length = netlist.number(name, params, "l")
                 found.append((number, name, position, terminal, other, model, width, length))
-    if not seen:
-        raise ProbeError(f"{cell}: no subcircuit in the netlist")
     return found
 
 
