@@ -270,6 +270,14 @@ def charges(t, i, t0, t1):
     return forward, reverse
 
 
+def drawn_average(t, i, t0, t1):
+    """Mean over [t0, t1] of the part of a current drawn from a source, in
+    amperes. i is positive when drawn; current pushed back into the source
+    counts as zero, so it never lowers the figure."""
+    drawn, _ = charges(t, i, t0, t1)
+    return drawn / (_scalar("t1", t1) - _scalar("t0", t0))
+
+
 def reverse_pct(t, i, t0, t1):
     forward, reverse = charges(t, i, t0, t1)
     if forward <= 0:

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import conduction_probes, measure, trim_pins  # noqa: E402
+from benches import conduction_probes, control_probes, measure, trim_pins  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
 
 # ============================================================================
@@ -40,7 +40,8 @@ OPTIONS        = ".option method=gear trtol=1.75"
 CORES = (("forward", "a"), ("forward", "b"), ("clamp", "a"), ("clamp", "b"))
 GATES = {core: f"v(xdut.gate_{core[0]}_{core[1]})" for core in CORES}
 REQUESTS = [f"v(xdut.req_{core[0]}_{core[1]})" for core in CORES]
-PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", *GATES.values(), *REQUESTS]
+PROBES = ["v(vrect)", "v(ina)", "v(inb)", "i(vsense_a)", "i(vsense_r)", "i(vsense_l)", "i(vsense_d)",
+          *GATES.values(), *REQUESTS]
 
 
 def pin(core, bit):
@@ -94,22 +95,24 @@ vsense_l vrect load 0
 # ============================================================================
 def probed_netlist(folder, netlist):
     """A copy of the sign-off netlist with an ammeter on every conduction
-    device, and the conduction paths that they make."""
+    device and on every control branch at a terminal, the conduction paths
+    that they make and the control branch currents."""
     text, paths = conduction_probes.probe_netlist(Path(netlist).read_text(), ROOT / "cells",
                                                   (ROOT / "cells" / "rectifier.spice").read_text())
+    text, control = control_probes.probe_netlist(text)
     path = folder / "probed_cells.spice"
     path.write_text(text)
-    return path, paths
+    return path, paths, control
 
 
 class Bench:
     def __init__(self, mode, folder, terminal_caps=None):
         self.mode = mode
         self.session = Session(echo=False)
-        netlist, self.paths = probed_netlist(folder, os.environ["SIGNOFF_NETLIST"])
+        netlist, self.paths, self.control = probed_netlist(folder, os.environ["SIGNOFF_NETLIST"])
         path = folder / f"{mode}.sp"
         path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], netlist, terminal_caps,
-                             conduction_probes.vectors(self.paths)))
+                             [*conduction_probes.vectors(self.paths), *self.control]))
         self.session.source(path)
 
     def set_codes(self, codes, rail):
@@ -134,7 +137,7 @@ class Bench:
         self.session.command("destroy all")
         stop = cycles * PERIOD
         self.session.run(f"tran {PERIOD / 400:g} {stop:g} 0 5u uic")
-        names = ["time", *PROBES, *conduction_probes.vectors(self.paths)]
+        names = ["time", *PROBES, *conduction_probes.vectors(self.paths), *self.control]
         return {name: self.session.vector(name) for name in names}
 
 
@@ -232,6 +235,7 @@ def measurement(bench, codes, temp, rail, settled=False, pins_as_set=False, ener
     paths = {name: [(sign, [data[vector] for vector in vectors]) for sign, vectors in branches]
              for name, branches in bench.paths.items()}
     reverse, split = measure.reverse_split_pct(time, data["i(vsense_r)"], paths, start, stop)
+    supply, terminals = control_current(data, bench.control, start, stop)
 
     # gate edges in cycles that start a quarter period before the window,
     # where no switch changes state
@@ -248,11 +252,27 @@ def measurement(bench, codes, temp, rail, settled=False, pins_as_set=False, ener
         "reverse_pin_pct": measure.reverse_pct(time, data["i(vsense_r)"], start, stop),
         "edges_max": max(counts),
         "edges_min": min(counts),
+        "control_ua": 1e6 * (supply + terminals),
+        "control_vdd_ua": 1e6 * supply,
+        "control_terminal_ua": 1e6 * terminals,
         "vrect_v": rail_mean,
         "drift_mv": 1e3 * (means[-1] - means[-2]),
         "points_per_cycle": int(np.count_nonzero(time > windows[-1][0])),
         "overshoot_v": overshoot,
     }, history, data
+
+
+def control_current(data, control, start, stop):
+    """(vdd, terminals): mean current that the control draws from vdd and
+    from the terminals over the window, in amperes. Each branch counts only
+    the current it draws, so current that a clamp comparator pushes into its
+    low terminal, drawn from vdd already, is never subtracted."""
+    if not control:
+        raise ValueError("the bench has no control branches at the terminals")
+    time = data["time"]
+    supply = measure.drawn_average(time, data["i(vsense_d)"], start, stop)
+    terminals = sum(measure.drawn_average(time, data[vector], start, stop) for vector in control)
+    return supply, terminals
 
 
 def release(data, windows):

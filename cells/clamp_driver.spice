@@ -28,22 +28,23 @@ xrdyp    ready_n  ready        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 xidle    out      ready        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=16
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* out falls on a request. L 1 um holds the crowbar current near 1 uA while
-* out crosses mid-rail slowly at the current zero.
-xrawn    raw      out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* out falls on a request. L 8 um on every gate on out: out rests mid-rail
+* whenever the terminal sits at pgnd, where the stages at L 1 um drew
+* 260 nA.
+xrawn    raw      out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrawp    raw      out          vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xrawp    raw      out          vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * req = raw & !spent: a spent switch whose comparator trips again on the
 * terminal step of its own opening holds its partner closed no longer
-xreqn1   req      out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xreqn1   req      out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreqn2   req      spent        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreqp1   req_x    spent        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-xreqp2   req      out          req_x    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xreqp2   req      out          req_x    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtreqn   twin_req_n twin_req   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42

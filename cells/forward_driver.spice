@@ -28,11 +28,11 @@ xrdyp    ready_n  ready        vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 xidle    out      ready_n      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* L 1 um holds the crowbar current of the first stage near 1 uA while out
-* crosses mid-rail slowly at the current zero
-xraw1n   raw_n    out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+* L 8 um: out rests mid-rail whenever the terminal sits at the rail, where
+* the first stage at L 1 um drew 430 nA
+xraw1n   raw_n    out          vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xraw1p   raw_n    out          vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xraw1p   raw_n    out          vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xraw2n   raw      raw_n        vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
