@@ -11,8 +11,8 @@ DEFAULT_OUTPUT = "build/layout/bias.gds"
 # ============================================================================
 # Channel: one metal2 track a net, bottom up
 # ============================================================================
-TRACKS = ["vss", "ica", "icb", "vgn", "e", "s", "x", "xb", "enb", "en", "rdy",
-          "readyb", "ready", "xr", "x1", "vgp", "ifa", "ifb", "vdd"]
+TRACKS = ["vss", "ica", "icb", "cam", "cbm", "vgn", "e", "s", "x", "xb", "enb", "en", "rdy",
+          "readyb", "ready", "xr", "x1", "vgp", "fam", "fbm", "ifa", "ifb", "vdd"]
 TRACK_PITCH = 500
 TRACK_Y     = {net: i * TRACK_PITCH for i, net in enumerate(TRACKS)}
 
@@ -29,7 +29,7 @@ DUMMY_ROOM = 1300                 # dummy island to the ring, room for its own g
 W_MIN      = 420
 KN_L       = 12000
 
-P_BOTTOM   = 9900                 # inside edge of the PMOS ring
+P_BOTTOM   = 11900                # inside edge of the PMOS ring
 P_UNITS    = P_BOTTOM + 700
 P_SMALL    = P_BOTTOM + 1200      # bottom of the small PMOS diffusions
 P_TOP      = P_UNITS + UNIT_H + 700
@@ -47,11 +47,11 @@ RIGHT      = 137200               # inside right edge of every ring
 # mirror image, so both centroids fall on XKP. Every output is a symmetric pair.
 # In the NMOS row the single XDN unit leaves XM1's centroid 0.07 pitch off centre.
 P_ORDER     = "dummy DR M3 M4 M4 M3 FB M3 M4 FA M4 KP M3 FA M3 M4 FB M4 M3 M3 M4 DR dummy".split()
-P_DRAIN     = {"M3": "vgn", "M4": "vgp", "FA": "ifa", "FB": "ifb", "DR": "xr", "KP": "e"}
+P_DRAIN     = {"M3": "vgn", "M4": "vgp", "FA": "fam", "FB": "fbm", "DR": "xr", "KP": "e"}
 P_GATE_GAPS = (3, 10, 11, 18)     # gaps after these islands hold the vgp contacts
 
 N_ORDER     = "dummy M1 CA M1 CB M1 M1 DN M1 CB M1 CA M1 dummy".split()
-N_DRAIN     = {"M1": "vgn", "CA": "ica", "CB": "icb", "DN": "x"}
+N_DRAIN     = {"M1": "vgn", "CA": "cam", "CB": "cbm", "DN": "x"}
 N_GATE_GAPS = (2, 6, 10)
 N_SHIFT     = 475                 # NMOS straps fall between the PMOS ones
 
@@ -60,11 +60,13 @@ N_SHIFT     = 475                 # NMOS straps fall between the PMOS ones
 # ============================================================================
 START_CHAIN = ["vdd", (3000, "enb"), None, (3000, "rdy"), None, (18000, "vgn"), None,
                (18000, "vgn"), None, (18000, "vgn"), "s"]
-WAKE_CHAIN  = ["xr", (2500, "vss"), "x1", (2500, "vss"), None, (2500, "vss"), None,
-               (2500, "vss"), "x", (500, "readyb"), "x1"]
+WAKE_CHAIN  = ["xr", (1500, "vss"), "x1", (1500, "vss"), None, (1500, "vss"), None,
+               (1500, "vss"), "x", (500, "readyb"), "x1"]
 P_CHAINS = [  # x of the left end, chain, width, lvt
     (46400,  START_CHAIN, W_MIN, True),
-    (109800, WAKE_CHAIN, W_MIN, False),
+    (109400, WAKE_CHAIN, W_MIN, False),
+    (118900, ["ifa", (450, "readyb"), "fam"], W_MIN, True),
+    (121300, ["fbm", (450, "readyb"), "ifb"], W_MIN, True),
     (123400, ["e", (500, "en"), "vdd", (500, "en"), "enb"], W_MIN, False),
     (126400, ["vgp", (500, "en"), "vdd", (500, "x"), "xb"], W_MIN, False),
     (129500, ["readyb", (500, "rdy"), "vdd", (500, "xb"), None, (500, "s"), None,
@@ -77,6 +79,8 @@ N_CHAINS = [
     (48100, ["s", (500, "enb"), "vss", (500, "s"), "x", (500, "enb"), "vss", (500, "x"), "xb"], W_MIN, False),
     (52900, ["readyb", (500, "rdy"), "vss", (500, "xb"), "rdy", (500, "s"), "vss", (500, "e"),
              "rdy", (500, "enb"), "vss", (500, "readyb"), "ready"], W_MIN, False),
+    (64500, ["cam", (500, "ready"), "ica"], W_MIN, False),
+    (67000, ["icb", (500, "ready"), "cbm"], W_MIN, False),
 ]
 
 # ============================================================================
