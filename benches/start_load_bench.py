@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import measure, startup_post  # noqa: E402
@@ -35,6 +37,16 @@ PRESET_SETTLE = 1e-3
 CONFIRM_STOP = 45e-3
 AFTER_READY  = 6.5e-3
 
+# active bridge down to the sleep level: the rail is held by a source past
+# the wake level, then taken down 20 mV a source period until ready falls.
+# The cycles count from SLEEP_SETTLE after ready, once the cores have settled.
+SLEEP_ABOVE  = 0.05
+SLEEP_HOLD   = 4e-3
+SLEEP_SLOPE  = 10.0
+SLEEP_SPAN   = 0.30
+SLEEP_SETTLE = 1e-3
+SLEEP_AFTER  = 50e-6
+
 PROBES = ("v(vrect)", "i(vsense_a)", "v(xdut.ready)", "v(xdut.gate_forward_a)",
           "v(xdut.gate_forward_b)", "v(xdut.gate_clamp_a)", "v(xdut.gate_clamp_b)")
 
@@ -42,7 +54,15 @@ PROBES = ("v(vrect)", "i(vsense_a)", "v(xdut.ready)", "v(xdut.gate_forward_a)",
 # ============================================================================
 # Runs
 # ============================================================================
-def deck(name, load, preset, stop, after_ready):
+def deck(name, load, preset, stop, after_ready, hold=None):
+    if hold is None:
+        rail = f"rload    vrect 0 {load:.6g}"
+        until = f"stop when v(since) > {after_ready:g}"
+    else:
+        rail = (f"rhold    vrect hold 1\nvhold    hold  0 pwl({hold})\n"
+                "bfell    0 fell  i = (v(since) > 0.5m && v(xdut.ready) < 0.5 * v(vdd)) ? 1 : 0\n"
+                "cfell    fell  0 1")
+        until = f"save v(fell)\nstop when v(fell) > {SLEEP_AFTER:g}"
     return f"""* start load bench, {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -56,7 +76,7 @@ xdut     ina inb vrect vdd 0 0 en
 + trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo trim_lo rectifier
 vsense_d vrect vdd 0
 xboard   vrect 0 board
-rload    vrect 0 {load:.6g}
+{rail}
 ren      vdd en      100k
 rtrim_lo 0   trim_lo 10k
 btimer   0 since i = (v(vdd) > 0.6 && v(xdut.ready) > 0.5 * v(vdd)) ? 1 : 0
@@ -67,7 +87,7 @@ set wr_singlescale
 set wr_vecnames
 save {' '.join(PROBES)} v(since)
 alter @c.xboard.cboard[ic] = {preset:.6g}
-stop when v(since) > {after_ready:g}
+{until}
 tran 5u {stop:g} 0 5u uic
 let points = length(time)
 echo "time_points = $&points"
@@ -77,9 +97,9 @@ wrdata {name}.dat {' '.join(PROBES)}
 """
 
 
-def simulate(folder, name, load, preset, stop, after_ready=1.0):
+def simulate(folder, name, load, preset, stop, after_ready=1.0, hold=None):
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, load, preset, stop, after_ready))
+    path.write_text(deck(name, load, preset, stop, after_ready, hold))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -112,6 +132,33 @@ def started(data, settle=PRESET_SETTLE):
     if early:
         raise ValueError(f"ready rose at {early[0] * 1e3:.3f} ms, inside the preset's settling")
     return awake_at_end(data)
+
+
+def sleep_ramp(wake):
+    """PWL points of the held rail: up past the wake level, a hold, then
+    down at SLEEP_SLOPE through SLEEP_SPAN."""
+    top = wake + SLEEP_ABOVE
+    fall = SLEEP_SPAN / SLEEP_SLOPE
+    points = [(0, 0), (0.5e-3, top), (SLEEP_HOLD, top), (SLEEP_HOLD + fall, top - SLEEP_SPAN)]
+    return " ".join(f"{moment:g} {level:.4f}" for moment, level in points), SLEEP_HOLD + fall
+
+
+def down_to_sleep(data, settle=SLEEP_SETTLE):
+    """Takeover over the whole cycles from settle after the first rise of
+    ready to its next fall, and the rail at that fall."""
+    edges = startup_post.ready_edges(data)
+    rise = startup_post.first_edge(edges, 1)
+    if rise is None:
+        raise ValueError("ready never rose on the held rail")
+    fall = startup_post.first_edge(edges, -1, after=rise[0])
+    if fall is None:
+        raise ValueError("ready never fell on the held rail")
+    time = np.asarray(data["time"], dtype=float)
+    keep = time <= fall[0]
+    part = {name: np.asarray(values)[keep] for name, values in data.items()}
+    result = startup_post.takeover_after(part, rise[0] + settle)
+    result["sleep_v"] = fall[1]
+    return result
 
 
 def bisect(starts, light, heavy, steps):
@@ -171,6 +218,17 @@ def main():
     print(f"confirm_edges_min = {result['edges_min']}")
     print(f"confirm_edges_max = {result['edges_max']}")
     print(f"confirm_takeover = {int(result['ok'])}")
+
+    hold, stop = sleep_ramp(wake)
+    held = simulate(folder, "sleep", LIGHT_END, 0.0, stop, hold=hold)
+    result = down_to_sleep(held)
+    print(f"sleep_v = {result['sleep_v']:.4f}")
+    print(f"sleep_cycles = {result['cycles']}")
+    print(f"sleep_edges_min = {result['edges_min']}")
+    print(f"sleep_edges_max = {result['edges_max']}")
+    if "rail_v" in result:
+        print(f"sleep_last_rail_v = {result['rail_v']:.4f}")
+    print(f"sleep_takeover = {int(result['ok'])}")
     return 0
 
 

@@ -25,15 +25,14 @@ XR6   r5   vss   vss       sky130_fd_pr__res_high_po    w=0.35 l=120
 * core bias outputs
 * The outputs stay open until ready is asserted. Before that the rail is
 * charged by the passive bridge alone, and the four cores and the idle
-* pulls behind them would draw about 0.5 uA from it at ss, 0 C. Each core
-* settles within about 50 us of ready, a small part of a cycle.
+* pulls behind them would draw about 0.5 uA from it at ss, 0 C.
 XFA   fam  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
 XFB   fbm  vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
 XCA   cam  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
 XCB   cbm  vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, 20 nA
 XGFA  ifa  readyb fam vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.45    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt, a pfet_01v8 held XFA 1.3 % low at ss, 0 C for want of Vsg
 XGFB  ifb  readyb fbm vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.45    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XGFA
-XGCA  ica  ready cam  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch, drops under 5 mV at 20 nA
+XGCA  ica  ready cam  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch, its gate at the full supply
 XGCB  icb  ready cbm  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as XGCA
 
 * enable
@@ -75,11 +74,11 @@ XKE   e    en    vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.12
 * that holds 1.2 V once active. The length sets the wake, because a wider
 * stack moves to a model bin with a higher threshold and wakes later.
 XDR   xr   vgp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.4  l=10 nf=2 ad=0.348  as=0.696  pd=2.98  ps=5.96   $ two unit fingers, x needs the reference to rise
-XDP1  x1   vss   xr   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ four in series pass 10 nA near 1.0 V at ss, 0 C, mid-bin
+XDP1  x1   vss   xr   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ four in series pass 10 nA near 1.0 V at ss, 0 C; L 1.5 sits mid-bin
 XDP2  x2   vss   x1   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XDP3  x3   vss   x2   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XDP4  x    vss   x3   vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts three of four, 90 to 110 mV of hysteresis
+XDH   x    readyb x1  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ shorts three of four, 90 to 105 mV of hysteresis
 XDN   x    vgn   vss  vss  sky130_fd_pr__nfet_01v8      w=1.2  l=10      ad=0.348  as=0.348  pd=2.98  ps=2.98   $ one unit finger, 10 nA threshold current
 XDS   x    s     vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds x low during start-up
 XDE   x    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5     ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ switch
