@@ -531,6 +531,61 @@ At slow the drawn bias asserts ``ready`` 86 us after the step, against
 42 us as schematic (a direct ngspice run of the bias alone at ss, 1.2 V
 and 0 C). All three now wait 150 us.
 
+1.41 Drivers drawing current at a mid-rail comparator output
+-------------------------------------------------------------
+
+``quiescent`` now drives each terminal straight from a source, the high
+one at the rail and the low one at ``pgnd``, and counts only the drawn
+part of the current of every source (review R24). Its first run at tt and
+1.8 V gave 1.7735 uA, over the 1.5 uA limit: 1,633.1 nA from ``vdd``,
+2.69 nA from the rail and 136.76 nA from the high terminal. A copy of the
+run with an ammeter on the ``vdd`` of each block showed 431 nA in the
+forward driver of the high terminal and 262 nA in the clamp driver of the
+low one. With its terminal exactly at its rail, each of those comparators
+sits at its threshold, and its output rested mid-rail (0.745 V and
+0.583 V). The first stages on ``out``, at L 1 um, then drew their crowbar
+current and closed both switches, which carried no current.
+
+A first fix limited the turn-on side of each first stage to eight mirror
+units (20 nA). It gave 1.109 uA and 93.025 % in ``rated`` at tt, but at
+fast and 1.8 V ``efficiency`` fell from 92.05 % to 67.31 %. A direct run
+of that bench with the gates saved showed the forward switch closing
+5.7 us after its terminal passed the rail by 50 mV (7.6 us before) and
+opening 0.3 us later for the rest of the half cycle, so the passive bridge
+carried the current with its terminal 0.31 V over the rail. The limited
+stage was too slow to request again after the dip of the comparator on
+the terminal step of the closing. The limiter was removed. Every gate on ``out`` is now
+L 8 um at the same width, which leaves the logic's timing as it was and
+cuts the crowbar current about eightfold. ``quiescent`` gives 1.193 uA
+(L 4 um gave 1.3017 uA), ``rated`` at tt 93.045 %, and ``efficiency``
+92.236 % at fast and 1.8 V and 90.581 % at slow and 1.2 V, with two gate
+edges a cycle in each. These are ``signoff sim`` runs of single benches on
+the merged extraction of the drawn blocks and the drivers as schematic.
+
+1.42 Bias drain before ``ready``
+--------------------------------
+
+The heaviest load into which the bridge started at slow was 45.0 kohm,
+against the 47.4 kohm that holds 1.2 V once active (review R23). With the
+rail held at 0.95 V at slow before ``ready``, the bridge delivered
+22.98 uA into the rail while ``vdd`` drew 0.571 uA, most of it the four
+core bias outputs feeding comparators that cannot act before ``ready``.
+Each output mirror now reaches its core through a series switch opened by
+``ready`` (``readyb`` for the PMOS outputs), on the drain side so that
+closing it puts no charge on the mirror gates. The first switch on the
+PMOS outputs, a pfet_01v8 of W 0.42 / L 0.5 um, cut the output current by
+1.3 % at slow, because its source needs about its threshold above the
+core's diode node. It is a pfet_01v8_lvt of W 0.42 / L 0.45 um, which
+gives 18.617 nA at slow against 18.633 nA without a switch. The wake
+stack is L 1.5 um in place of 2.5 um. Shorter stacks gave little (0.990 V
+and 0.987 V at slow for L 1.25 and 1.0 um, the last on a bin edge). The
+drawn bias now wakes at 0.9957, 0.9429 and 0.8510 V at slow, tt and fast
+and at 1.0132 V at the crossing of ss, 1.2 V and 0 C with low resistors
+and capacitors, and the bridge starts into 42.62 kohm at slow
+(``make start-load`` on the commit that merged the bias, with the drivers
+as before note 1.41). The figures of the datasheet come from the final
+runs.
+
 2. Simulation cost
 ==================
 
