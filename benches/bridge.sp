@@ -9,7 +9,8 @@ bridge: passive bridge alone from 0 V into 120 kOhm
 * Source, bridge and board
 * ============================================================================
 xpiezo   ina  inb  piezo_source
-xdut     ina  inb  vrect 0 coldstart_bridge
+* ready tied low, as before the bias wakes
+xdut     ina  inb  vrect 0 0 coldstart_bridge
 xboard   vrect 0 board
 rload    vrect 0 120k
 

@@ -9,12 +9,15 @@ from benches import netlist
 # Conduction paths
 # ============================================================================
 # A conduction device is a MOS whose channel joins a terminal net to the rail
-# or to pgnd. Forward current flows from the terminal into a device on the
-# rail and out of a device on pgnd. A path is one instance of the top.
+# or to pgnd. In a cell with series paths it may instead reach an internal
+# net from which further channels lead to exactly one supply and to nothing
+# else but the same terminal, so its ammeter carries the whole path. Forward
+# current flows from the terminal into a device on the rail and out of a
+# device on pgnd. A path is one instance of the top.
 CELLS = {
-    "forward_core":     {"terminals": ("in",), "gate": "gate"},
-    "clamp_core":       {"terminals": ("in",), "gate": "gate"},
-    "coldstart_bridge": {"terminals": ("ina", "inb"), "gate": None},
+    "forward_core":     {"terminals": ("in",), "gate": "gate", "series": False},
+    "clamp_core":       {"terminals": ("in",), "gate": "gate", "series": False},
+    "coldstart_bridge": {"terminals": ("ina", "inb"), "gate": None, "series": True},
 }
 SUPPLY_SIGN = {"vrect": 1, "pgnd": -1}
 PATHS = {"xforward_a": "forward_a", "xforward_b": "forward_b", "xclamp_a": "clamp_a",
@@ -30,34 +33,78 @@ ProbeError = netlist.NetlistError
 # ============================================================================
 def conduction_devices(text, cell):
     """Conduction devices of a cell in a netlist: (logical line index, name,
-    terminal position, terminal, supply, model, w, l)."""
+    terminal position, terminal, supply, model, w, l, series), series being
+    the sorted models of the devices behind it on a series path."""
     if cell not in CELLS:
         raise ProbeError(f"{cell}: not a cell with conduction paths")
     rule = CELLS[cell]
-    found = []
     lines = netlist.logical_lines(text)
     first, last = netlist.subckt_span(lines, cell)
+    ports = {port.lower() for port in lines[first][1].split()[2:]}
+    devices = []
     for number in range(first + 1, last):
         device = netlist.mos(lines[number][1])
-        if device is None:
-            continue
-        name, (drain, gate, source, _), model, params = device
+        if device is not None:
+            devices.append((number, device))
+
+    found = []
+    for number, (name, (drain, gate, source, _), model, params) in devices:
         for position, terminal, other in ((0, drain, source), (2, source, drain)):
-            if terminal in rule["terminals"] and other in SUPPLY_SIGN:
-                if rule["gate"] is not None and gate != rule["gate"]:
+            if terminal not in rule["terminals"]:
+                continue
+            if rule["gate"] is not None and gate != rule["gate"]:
+                continue
+            if other in SUPPLY_SIGN:
+                supply, series = other, ()
+            elif rule["series"] and other not in ports:
+                reached = _series_path(devices, other, terminal, ports, cell)
+                if reached is None:
                     continue
-                width = netlist.width(name, params)
-                length = netlist.number(name, params, "l")
-                found.append((number, name, position, terminal, other, model, width, length))
+                supply, series = reached
+            else:
+                continue
+            width = netlist.width(name, params)
+            length = netlist.number(name, params, "l")
+            found.append((number, name, position, terminal, supply, model, width, length, series))
     return found
 
 
+def _series_path(devices, start, terminal, ports, cell):
+    """(supply, models) reached from an internal net through the channels of
+    the devices behind it, or None where no supply is reached. A path that
+    reaches a second supply or another port is not measured whole by an
+    ammeter at the terminal, so it fails."""
+    nets, todo, models, supplies = {start}, [start], set(), set()
+    while todo:
+        net = todo.pop()
+        for _, (name, (drain, _, source, _), model, _) in devices:
+            if net not in (drain, source):
+                continue
+            other = source if net == drain else drain
+            if other == terminal:
+                continue
+            models.add(model)
+            if other in SUPPLY_SIGN:
+                supplies.add(other)
+            elif other in ports:
+                raise ProbeError(f"{cell}: {name} joins the path from {terminal} to {other}")
+            elif other not in nets:
+                nets.add(other)
+                todo.append(other)
+    if not supplies:
+        return None
+    if len(supplies) > 1:
+        raise ProbeError(f"{cell}: the path from {terminal} through {start} reaches {sorted(supplies)}")
+    return supplies.pop(), tuple(sorted(models))
+
+
 def _groups(devices, cell):
-    """Total width and the lengths of each (terminal, supply, model) group."""
+    """Total width and the lengths of each (terminal, supply, model, series) group."""
     groups = {}
-    for _, name, _, terminal, supply, model, width, length in devices:
-        total, lengths = groups.get((terminal, supply, model), (0.0, set()))
-        groups[(terminal, supply, model)] = (total + width, lengths | {round(length, 6)})
+    for _, name, _, terminal, supply, model, width, length, series in devices:
+        key = (terminal, supply, model, series)
+        total, lengths = groups.get(key, (0.0, set()))
+        groups[key] = (total + width, lengths | {round(length, 6)})
     if not groups:
         raise ProbeError(f"{cell}: no conduction device")
     return groups

@@ -49,7 +49,7 @@ xdrive_clamp_b   out_clamp_b gate_clamp_b vdd vss bias_cb ready
 * ============================================================================
 * Passive bridge
 * ============================================================================
-xcold    ina inb vrect pgnd coldstart_bridge
+xcold    ina inb vrect pgnd ready coldstart_bridge
 
 * ============================================================================
 * Rail decoupling

@@ -29,6 +29,33 @@ Cw0 gate in 1.6583e-16
 """
 
 
+# a bridge with a gating switch ahead of each forward diode
+SCHEMATIC_BRIDGE = """.subckt coldstart_bridge ina inb vrect pgnd ready
+xswitcha ina ready gated_a vrect sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8
++ ad=5.8 as=6.96 pd=45.8 ps=55
+xswitchb inb ready gated_b vrect sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 $ gated
+xfwda gated_a vrect vrect vrect sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8
+xfwdb gated_b vrect vrect vrect sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8
+xgnda pgnd pgnd ina pgnd sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
+xgndb pgnd pgnd inb pgnd sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
+.ends coldstart_bridge
+"""
+
+# the same bridge as Magic writes it: fingers, one reversed, and the gated
+# nodes under names of its own
+EXTRACTED_BRIDGE = """.subckt coldstart_bridge ina inb vrect pgnd ready
+X0 a_100_n200# ready ina vrect sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=20 l=0.35
+X1 ina ready a_100_n200# vrect sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=20 l=0.35
+X2 a_900_n200# ready inb vrect sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.35
+X3 vrect vrect a_100_n200# vrect sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5
+X4 a_900_n200# vrect vrect vrect sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5
+X5 ina pgnd pgnd pgnd sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5
+X6 inb pgnd pgnd pgnd sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5
+Cw0 a_100_n200# ready 1.7e-15
+.ends coldstart_bridge
+"""
+
+
 def schematic(cell):
     if cell == "forward_core":
         return SCHEMATIC_CORE
@@ -42,8 +69,9 @@ def cells(tmp_path):
     return tmp_path
 
 
-def netlist(core=EXTRACTED_CORE):
-    return "\n".join([core, schematic("clamp_core"), schematic("coldstart_bridge")])
+def netlist(core=EXTRACTED_CORE, bridge=None):
+    bridge = schematic("coldstart_bridge") if bridge is None else bridge
+    return "\n".join([core, schematic("clamp_core"), bridge])
 
 
 def test_fingers_are_found_on_the_terminal_side(cells):
@@ -61,7 +89,7 @@ def test_clamp_and_bridge_signs(cells):
     assert paths["clamp_b"] == [(-1, ["i(v.xdut.xclamp_b.vprobe_xpower)"])]
     assert sorted(paths["bridge"]) == [
         (-1, ["i(v.xdut.xcold.vprobe_xgnda)"]), (-1, ["i(v.xdut.xcold.vprobe_xgndb)"]),
-        (1, ["i(v.xdut.xcold.vprobe_xfwda)"]), (1, ["i(v.xdut.xcold.vprobe_xfwdb)"])]
+        (1, ["i(v.xdut.xcold.vprobe_xswitcha)"]), (1, ["i(v.xdut.xcold.vprobe_xswitchb)"])]
     assert set(paths) == {"forward_a", "forward_b", "clamp_a", "clamp_b", "bridge"}
 
 
@@ -102,3 +130,44 @@ def test_live_schematic_holds_one_switch():
     # the committed schematic holds exactly one forward switch
     devices = cp.conduction_devices((ROOT / "cells" / "forward_core.spice").read_text(), "forward_core")
     assert [(device[3], device[4], device[5]) for device in devices] == [("in", "vrect", "sky130_fd_pr__pfet_01v8")]
+
+
+@pytest.fixture
+def gated_cells(cells):
+    (cells / "coldstart_bridge.spice").write_text(SCHEMATIC_BRIDGE)
+    return cells
+
+
+def test_gated_bridge_is_probed_at_the_switch(gated_cells):
+    text, paths = cp.probe_netlist(netlist(bridge=EXTRACTED_BRIDGE), gated_cells, TOP)
+    lines = text.splitlines()
+    assert "X1 ina__vprobe_x1 ready a_100_n200# vrect sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=20 l=0.35" in lines
+    assert "X3 vrect vrect a_100_n200# vrect sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5" in lines
+    assert sorted(paths["bridge"]) == [
+        (-1, ["i(v.xdut.xcold.vprobe_x5)"]), (-1, ["i(v.xdut.xcold.vprobe_x6)"]),
+        (1, ["i(v.xdut.xcold.vprobe_x0)", "i(v.xdut.xcold.vprobe_x1)"]), (1, ["i(v.xdut.xcold.vprobe_x2)"])]
+
+
+def test_gated_bridge_devices_name_their_series_diode(gated_cells):
+    devices = cp.conduction_devices(SCHEMATIC_BRIDGE, "coldstart_bridge")
+    found = sorted((device[1], device[3], device[4], device[5], device[8]) for device in devices)
+    assert found == [
+        ("xgnda", "ina", "pgnd", "sky130_fd_pr__nfet_01v8_lvt", ()),
+        ("xgndb", "inb", "pgnd", "sky130_fd_pr__nfet_01v8_lvt", ()),
+        ("xswitcha", "ina", "vrect", "sky130_fd_pr__pfet_01v8", ("sky130_fd_pr__pfet_01v8_lvt",)),
+        ("xswitchb", "inb", "vrect", "sky130_fd_pr__pfet_01v8", ("sky130_fd_pr__pfet_01v8_lvt",)),
+    ]
+
+
+@pytest.mark.parametrize("bridge, reason", [
+    (EXTRACTED_BRIDGE.replace("X4 a_900_n200# vrect vrect vrect", "X4 a_900_n200# vrect pgnd vrect"), "a path to both supplies"),
+    (EXTRACTED_BRIDGE.replace("X4 a_900_n200# vrect vrect vrect", "X4 a_900_n200# vrect ina vrect"), "a path into the other terminal"),
+    (EXTRACTED_BRIDGE.replace("X4 a_900_n200# vrect vrect vrect", "X4 a_900_n200# vrect ready vrect"), "a path into ready"),
+    (EXTRACTED_BRIDGE.replace("X4 a_900_n200# vrect vrect vrect", "X4 a_900_n200# vrect a_7# vrect"), "a diode missing"),
+    (EXTRACTED_BRIDGE.replace("sky130_fd_pr__pfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5\nX4",
+                              "sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=40 l=0.5\nX4"), "a diode of another model"),
+    (EXTRACTED_BRIDGE.replace("w=20 l=0.35\nX2", "w=10 l=0.35\nX2"), "a switch finger too narrow"),
+])
+def test_gated_bridge_that_is_not_the_schematic_fails(gated_cells, bridge, reason):
+    with pytest.raises(cp.ProbeError):
+        cp.probe_netlist(netlist(bridge=bridge), gated_cells, TOP)
