@@ -157,8 +157,8 @@ def forward_path(f):
     f.box("m1", INNER["p"][0] - 350, RAIL_BUS[0], INNER["p"][2] + 350, RAIL_BUS[1])
     f.box("m1", 0, LOWER_BUS[0], LENGTH, LOWER_BUS[1])
 
-    # switch: regular Vt, so no lvtn. The gated node takes the outer regions
-    # and the terminal the four inner ones, as in the diode above.
+    # switch: regular Vt, so no lvtn. The gated node takes the outer regions,
+    # so the terminal still keeps to four inner regions, away from the rings.
     switch = Row(f, SWITCH_LEFT, SWITCH[0], SWITCH_L)
     switch.fingers("psdm", SWITCH_BAR[0], SWITCH[1] + 130)
     switch.gate_bar(*SWITCH_BAR, BAR_END, metal=False)
