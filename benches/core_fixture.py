@@ -333,7 +333,7 @@ def delay(turn_off, static, slope):
 # ============================================================================
 # nominal comparator at tt, early side positive, to place the first ramps
 NOMINAL_MID   = {"forward": 0.6e-3, "clamp": -0.1e-3}
-NOMINAL_STEP  = {"forward": 1.9e-3, "clamp": 1.4e-3}
+NOMINAL_STEP  = {"forward": 1.33e-3, "clamp": 0.75e-3}
 NOMINAL_OHM   = {"forward": 610.0, "clamp": 500.0}
 
 # Each ramp runs at the rated slope over the lead before the predicted

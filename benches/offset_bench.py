@@ -40,7 +40,18 @@ def thresholds(sample):
 
     found, history = core_fixture.trim(sample, ends)
     sample.static(found)
+
+    # The code below the kept one read late during the search, so it holds
+    # a reading unless its opening could not be read then.
+    core_fixture.read(sample, {core: later(found[core]) for core in CORES})
     return found, history
+
+
+def later(code):
+    """The next later code, which bounds a kept code's residual."""
+    if code not in range(1, 16):
+        raise ValueError(f"a kept code lies in 1 to 15, got {code!r}")
+    return code - 1
 
 
 def figures(found, readings, statics):
@@ -50,7 +61,8 @@ def figures(found, readings, statics):
     trimmed = []
     for core in CORES:
         sign = early_sign(core[0])
-        missing = [code for code in (CODE_LATE, CODE_MID, CODE_EARLY, found[core]) if (core, code) not in readings]
+        missing = [code for code in (CODE_LATE, CODE_MID, CODE_EARLY, found[core], later(found[core]))
+                   if (core, code) not in readings]
         if missing:
             raise ValueError(f"{name(core)}: no reading at code {missing[0]}")
         if core not in statics:
@@ -66,6 +78,7 @@ def figures(found, readings, statics):
         result[f"pre_ratio_{label}"] = offset[CODE_MID] / half_range
         result[f"range_mv_{label}"] = 1e3 * half_range
         result[f"trimmed_mv_{label}"] = 1e3 * sign * turn_off.value
+        result[f"step_mv_{label}"] = 1e3 * sign * (turn_off.value - readings[(core, later(found[core]))].value)
         result[f"static_mv_{label}"] = 1e3 * sign * statics[core].value
         result[f"delay_us_{label}"] = 1e6 * core_fixture.delay(turn_off.value, statics[core].value, turn_off.slope)
         trimmed.append(sign * turn_off.value)

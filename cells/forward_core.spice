@@ -38,14 +38,76 @@ xsinkin  out      ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=40
 * binary units steered to the input branch (earlier turn-off) or to the
 * reference branch (later turn-off). Bit 3 steers to the input branch with
 * its pin low, so a part with every pin low runs at mid code 8.
-xbit3    tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=4   l=4 nf=8
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbit2    tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2   l=4 nf=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbit1    tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1   l=4 nf=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbit0    tail0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
+*
+* Each unit is a series pair of W 0.74 / L 4, 5.9 um2 against the 2 um2 of
+* a branch unit. The step from code 7 to 8 weighs bit 3 against bits 2 to 0,
+* so its spread is that of 15 units, and three times the area holds it at 4.5
+* sigma under 2.5 mV. The pair carries 0.70 of a branch unit, which cuts the
+* step from 1.9 to 1.33 mV and leaves the range over four sigmas.
+* bit 3, 8 pairs
+xbit3_1d tail3 ibias mid3_1 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_1s mid3_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_2d tail3 ibias mid3_2 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_2s mid3_2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_3d tail3 ibias mid3_3 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_3s mid3_3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_4d tail3 ibias mid3_4 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_4s mid3_4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_5d tail3 ibias mid3_5 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_5s mid3_5 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_6d tail3 ibias mid3_6 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_6s mid3_6 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_7d tail3 ibias mid3_7 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_7s mid3_7 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_8d tail3 ibias mid3_8 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit3_8s mid3_8 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+* bit 2, 4 pairs
+xbit2_1d tail2 ibias mid2_1 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_1s mid2_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_2d tail2 ibias mid2_2 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_2s mid2_2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_3d tail2 ibias mid2_3 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_3s mid2_3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_4d tail2 ibias mid2_4 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit2_4s mid2_4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+* bit 1, 2 pairs
+xbit1_1d tail1 ibias mid1_1 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit1_1s mid1_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit1_2d tail1 ibias mid1_2 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit1_2s mid1_2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+* bit 0, 1 pair
+xbit0_1d tail0 ibias mid0_1 vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
+xbit0_1s mid0_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=4
++ ad=0.21 as=0.21 pd=2.06 ps=2.06
 
 * steering switches, minimum size: they carry at most 20 nA
 xsteer3a out      trim3_n tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5

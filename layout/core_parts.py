@@ -47,60 +47,92 @@ def bus(d, xs, y, stop=None):
 
 
 # ============================================================================
-# Current array: 52 columns of two W 0.5 / L 4 units sharing a middle drain
+# Current array: 44 columns of two W 0.5 / L 4 units sharing a middle drain,
+# and 15 trim columns of two W 0.74 / L 4 units in series
 # ============================================================================
 PITCH      = 830
 UNIT_W     = 500
+TRIM_W     = 740                         # a series pair carries 0.74 of a unit on 3 units of area
+GAP        = PITCH - UNIT_W
 UNIT_L     = 4000
 ARRAY_X    = 2500                        # left edge of column 0, before the margin
-COLUMNS    = 52
-HALF       = 26                          # the column with one unit (bit 0)
 END_BAND   = 310                         # source band at each end
 MID_BAND   = 420                         # shared drain band
 ISLAND_H   = 2 * END_BAND + 2 * UNIT_L + MID_BAND
-HALF_H     = END_BAND + UNIT_L + 335
 DUMMY_GAP  = 1320                        # dummy column to column 0, room for the gate contact
 
-# Left half, outside in; the right half mirrors it, then bit 1 and bit 0 sit
-# in the middle. R and I are the two 40-unit branch currents, D the diode.
-LEFT_HALF  = "R I D R I R I 3 R I R I 2 I R I R 3 I R I R D I R".split()
+# Left half, outside in; the right half mirrors it about bit 0 in the middle.
+# R and I are the two 40-unit branch currents, D the diode, digits the trim
+# columns of each bit. Columns 15 to 43 hold no trim column, so the trim
+# slices above them drop to the buses between columns at the unit pitch.
+LEFT_HALF  = "R I 3 D R 2 I 3 R I 3 R 2 I 3 I R D I R I R I R I R I R 1".split()
 BRANCH_NET = {"R": "gate_ref", "I": "out", "D": "ibias", "3": "tail3",
               "2": "tail2", "1": "tail1", "0": "tail0"}
+TRIM       = {"3", "2", "1", "0"}
 BUSES      = ["ibias", "tail0", "tail1", "tail2", "tail3", "gate_ref", "out"]
 BUS_PITCH  = 500
 
 
+def column_kinds():
+    return LEFT_HALF + ["0"] + LEFT_HALF[::-1]
+
+
 def column_nets():
-    right = LEFT_HALF[::-1]
-    return [BRANCH_NET[b] for b in LEFT_HALF + ["1", "0"] + right]
+    return [BRANCH_NET[kind] for kind in column_kinds()]
+
+
+def column_edges(kind):
+    """Left edge and width of each column."""
+    edges = []
+    x = ARRAY_X + kind.margin
+    for column in column_kinds():
+        width = TRIM_W if column in TRIM else UNIT_W
+        edges.append((x, width))
+        x += width + GAP
+    return edges
 
 
 def gap_x(kind, gap):
     """Centre of the gap between column gap and column gap + 1."""
-    return ARRAY_X + kind.margin + gap * PITCH + UNIT_W + (PITCH - UNIT_W) // 2
+    x, width = column_edges(kind)[gap]
+    return x + width + GAP // 2
 
 
 def current_array(d, kind, yb, bus_y):
-    """103 units, two dummy columns and the tap ring (in an n-well for PMOS); drains go up to the buses."""
+    """88 units, 15 trim pairs, two dummy columns and the tap ring (in an
+    n-well for PMOS); drains go up to the buses."""
+    kinds = column_kinds()
     nets = column_nets()
+    edges = column_edges(kind)
     links = {net: [] for net in BUSES}          # x of each via on a bus
-    first = ARRAY_X + kind.margin
-    last = first + (COLUMNS - 1) * PITCH + UNIT_W
+    first = edges[0][0]
+    last = edges[-1][0] + edges[-1][1]
     dummies = [first - DUMMY_GAP, last + DUMMY_GAP - UNIT_W]
     g1, d0, g2 = yb + END_BAND, yb + END_BAND + UNIT_L, yb + END_BAND + UNIT_L + MID_BAND
+    top = yb + ISLAND_H - 230                  # licon row of the upper source band
+    gaps = []                                  # li gaps of the upper source strip
 
-    for k in range(COLUMNS):
-        x = first + k * PITCH
-        d.box("diff", x, yb, x + UNIT_W, yb + (HALF_H if k == HALF else ISLAND_H))
-        d.cut("licon", x + 165, yb + 60)
-        d.cut("licon", x + 165, d0 + 125)
-        if k != HALF:
-            d.cut("licon", x + 165, yb + ISLAND_H - 230)
-        d.box("li", x + 165, d0 + 35, x + 335, d0 + 385)
-        d.cut("mcon", x + 165, d0 + 125)
-        d.box("m1", x + 120, d0 + 65, x + 380, bus_y[nets[k]] + 160)
-        via(d, x + 250, bus_y[nets[k]])
-        links[nets[k]].append(x + 250)
+    for (x, width), column, net in zip(edges, kinds, nets):
+        centre = x + width // 2
+        xc = centre - CUT // 2
+        d.box("diff", x, yb, x + width, yb + ISLAND_H)
+        d.cut("licon", xc, yb + 60)
+        if column in TRIM:
+            # series pair: the middle band floats, the upper band is the drain
+            d.cut("licon", xc, top)
+            d.box("li", xc, top - 80, xc + CUT, top + CUT + 80)
+            d.cut("mcon", xc, top)
+            d.box("m1", centre - 130, top - 60, centre + 130, bus_y[net] + 160)
+            gaps.append((xc - LICON_GAP, xc + CUT + LICON_GAP))
+        else:
+            d.cut("licon", xc, d0 + 125)
+            d.cut("licon", xc, top)
+            d.box("li", xc, top, xc + CUT, yb + ISLAND_H + 500)   # up to the ring, past the trim gaps
+            d.box("li", xc, d0 + 35, xc + CUT, d0 + 385)
+            d.cut("mcon", xc, d0 + 125)
+            d.box("m1", centre - 130, d0 + 65, centre + 130, bus_y[net] + 160)
+        via(d, centre, bus_y[net])
+        links[net].append(centre)
 
     # Dummies: both gates, both sources and the drain on the ring's net, with
     # their own poly and a side bridge. Every poly contact of the array stands
@@ -140,8 +172,12 @@ def current_array(d, kind, yb, bus_y):
     # sources: a li strip along each end band, out to the ring
     x0, x1 = dummies[0] - 470 - 300, dummies[1] + UNIT_W + 470 + 300
     y0, y1 = yb - 400, yb + ISLAND_H + 400
-    for y in (yb + 60, yb + ISLAND_H - 230):
-        d.box("li", x0 - 200, y, x1 + 200, y + CUT)
+    d.box("li", x0 - 200, yb + 60, x1 + 200, yb + 60 + CUT)
+    start = x0 - 200
+    for left, right in gaps:
+        d.box("li", start, top, left, top + CUT)
+        start = right
+    d.box("li", start, top, x1 + 200, top + CUT)
     ring(d, x0, y0, x1, y1, kind.other, metal_sides="lrb")
     if kind.device == "p":
         edge = TAP_WIDTH + WELL_MARGIN
@@ -153,7 +189,7 @@ def current_array(d, kind, yb, bus_y):
 # ============================================================================
 # Trim slices: steering pair in row A, pin inverter in rows B and C
 # ============================================================================
-FIRST_GAP  = 23                          # gap under bit 3's left contact
+FIRST_GAP  = 31                          # gap under bit 3's left contact
 BITS       = [3, 2, 1, 0]                # left to right
 LOW_ACTIVE = {3}                         # bits that steer to out with the pin low
 INVERTER_W = {"n": 420, "p": 840}

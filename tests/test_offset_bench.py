@@ -301,9 +301,10 @@ def test_deck_holds_each_fixture_and_only_the_missing_cells(tmp_path):
 CORES = offset_bench.CORES
 
 
-def table(offsets, trimmed, statics, code=5):
-    """Readings from early-positive offsets at codes 0, 8 and 15 and at the
-    trimmed code, in each core's own sign, with the drop's slope."""
+def table(offsets, trimmed, statics, code=5, steps=None):
+    """Readings from early-positive offsets at codes 0, 8 and 15, at the
+    trimmed code and at the code below it, in each core's own sign, with the
+    drop's slope."""
     readings = {}
     static = {}
     for core in CORES:
@@ -311,6 +312,8 @@ def table(offsets, trimmed, statics, code=5):
         slope = -90.0 if core[0] == "forward" else 75.0
         for each, value in zip((0, 8, 15), offsets[core]):
             readings[(core, each)] = reading(sign * value, slope)
+        step = 1.3e-3 if steps is None else steps[core]
+        readings[(core, code - 1)] = reading(sign * (trimmed[core] - step), slope)
         readings[(core, code)] = reading(sign * trimmed[core], slope)
         static[core] = reading(sign * statics[core], slope)
     return readings, static
@@ -366,3 +369,30 @@ def test_offset_figures_reject_missing_readings_and_a_reversed_range():
     garbled[(("forward", "b"), 8)] = reading(math.nan)
     with pytest.raises(ValueError):
         offset_bench.figures(found, garbled, statics)
+
+
+def test_step_at_the_trimmed_code_is_early_positive():
+    trimmed = dict(zip(CORES, (0.8e-3, -1.9e-3, 2.6e-3, -0.4e-3)))
+    steps = dict(zip(CORES, (1.1e-3, 2.4e-3, 0.7e-3, 0.9e-3)))
+    readings, statics = table(OFFSETS, trimmed, STATICS, steps=steps)
+    result = offset_bench.figures({core: 5 for core in CORES}, readings, statics)
+    assert result["step_mv_forward_a"] == pytest.approx(1.1)
+    assert result["step_mv_forward_b"] == pytest.approx(2.4)
+    assert result["step_mv_clamp_a"] == pytest.approx(0.7)
+    assert result["step_mv_clamp_b"] == pytest.approx(0.9)
+
+
+def test_step_needs_the_reading_of_the_next_later_code():
+    trimmed = {core: 0.0 for core in CORES}
+    readings, statics = table(OFFSETS, trimmed, STATICS)
+    del readings[(("clamp", "a"), 4)]
+    with pytest.raises(ValueError):
+        offset_bench.figures({core: 5 for core in CORES}, readings, statics)
+
+
+def test_later_code_is_the_one_below_a_kept_code():
+    assert offset_bench.later(1) == 0
+    assert offset_bench.later(15) == 14
+    for code in (0, 16, None, 2.5):
+        with pytest.raises(ValueError):
+            offset_bench.later(code)
