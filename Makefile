@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all setup tables typical coldstart quiescent bias reference crossings start-load corners plots layout layout-plot model offset-run datasheet test signoff clean
+.PHONY: all setup tables typical coldstart quiescent bias reference crossings start-load corners plots layout layout-plot model offset-run trim-steps datasheet test signoff clean
 
 all: test signoff
 
@@ -93,6 +93,14 @@ offset-run: layout
 	for run in build/signoff/rectifier.sim.offset/spec/offset/tt_sample_*; do \
 	  cp $$run/command.log build/offset/$$(basename $$run).log || exit 1; \
 	done
+
+# trim DAC steps of 100 copies of each core in each of two mismatch samples,
+# summed over both runs
+TRIM_STEPS := build/signoff/studies.sim.trim_steps/spec/trim_steps
+
+trim-steps: layout
+	signoff sim benches/studies.toml trim_steps --corner tt -j 1
+	$(PYTHON) benches/trim_steps.py --summary $(TRIM_STEPS)/tt_sample_*/command.log
 
 plots: typical
 	$(PYTHON) doc/plot_typical.py build/signoff/rectifier.sim.typical/spec/typical/tt doc/typical_coldstart.png

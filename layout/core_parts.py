@@ -52,7 +52,7 @@ def bus(d, xs, y, stop=None):
 # ============================================================================
 PITCH      = 830
 UNIT_W     = 500
-TRIM_W     = 740                         # a series pair carries 0.74 of a unit on 3 units of area
+TRIM_W     = 740                         # series pair: 0.70 of a unit (0.54 pfet) on 3 units of area
 GAP        = PITCH - UNIT_W
 UNIT_L     = 4000
 ARRAY_X    = 2500                        # left edge of column 0, before the margin
@@ -63,8 +63,9 @@ DUMMY_GAP  = 1320                        # dummy column to column 0, room for th
 
 # Left half, outside in; the right half mirrors it about bit 0 in the middle.
 # R and I are the two 40-unit branch currents, D the diode, digits the trim
-# columns of each bit. Columns 15 to 43 hold no trim column, so the trim
-# slices above them drop to the buses between columns at the unit pitch.
+# columns of each bit. Columns 15 to 27 and 31 to 43 hold no trim column, so
+# the trim slices above them drop to the buses between columns at the unit
+# pitch.
 LEFT_HALF  = "R I 3 D R 2 I 3 R I 3 R 2 I 3 I R D I R I R I R I R I R 1".split()
 BRANCH_NET = {"R": "gate_ref", "I": "out", "D": "ibias", "3": "tail3",
               "2": "tail2", "1": "tail1", "0": "tail0"}

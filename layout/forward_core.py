@@ -9,7 +9,8 @@
 #   middle      common-gate quad (left, n-well on vdd), trim steering and pin
 #               inverters (right), local buses under the quad
 #   channel     seven metal2 buses, one a net of the current array
-#   bottom      103 NMOS current units in 52 columns, dummies, p-tap ring
+#   bottom      88 NMOS current units in 44 columns, 15 trim columns of
+#               series pairs, dummies, p-tap ring
 import sys
 
 from core_parts import FORWARD, bus, core_body, gate_pin
