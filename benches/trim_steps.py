@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import trim_pins  # noqa: E402
-from benches.core_fixture import KINDS, defined_cells, early_sign  # noqa: E402
+from benches.core_fixture import KINDS, defined_cells  # noqa: E402
 from benches.measure import _scalar  # noqa: E402
 from benches.ngspice_session import Session, SimulationError  # noqa: E402
 
@@ -66,7 +66,7 @@ def deck(header, netlist, copies):
              f".include {header}", f".include {netlist}", includes,
              f"vdd vdd 0 {RAIL}",
              "vsweep sweep 0 0",
-             "* sensed voltage, early side positive, on both kinds; each copy adds its own shift",
+             "* sensed voltage, early side positive, and each copy adds its own shift",
              "eforward in_forward vdd sweep 0 1",
              "eclamp in_clamp 0 sweep 0 -1"]
     for kind in KINDS:
