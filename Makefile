@@ -94,8 +94,8 @@ offset-run: layout
 	  cp $$run/command.log build/offset/$$(basename $$run).log || exit 1; \
 	done
 
-# trim DAC steps of 100 copies of each core in each of two mismatch samples,
-# summed over both runs
+# trim DAC steps of 20 copies of each core in each of ten mismatch samples,
+# summed over all runs
 TRIM_STEPS := build/signoff/studies.sim.trim_steps/spec/trim_steps
 
 trim-steps: layout

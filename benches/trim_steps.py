@@ -23,7 +23,7 @@ from benches.ngspice_session import Session, SimulationError  # noqa: E402
 RAIL        = 1.5
 TEMP        = 27.0
 BIAS        = 20e-9
-COPIES      = 100
+COPIES      = 20
 CODES       = range(16)
 SIGMAS      = 4.5
 
