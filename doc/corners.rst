@@ -92,9 +92,9 @@ The following benches are run at each crossing.
 3. Results
 ==========
 
-The study made 30 runs, 32 minutes of run time in all. Of these, 30 printed
-figures and none failed. Of the 60 rows judged, 1 was missed. A missed row
-is a result of the study, and a failed run is never counted as a pass.
+The study made 30 runs, 45 minutes of run time in all. Of these, 30 printed
+figures and none failed. Of the 60 rows judged, none were missed. A missed
+row is a result of the study, and a failed run is never counted as a pass.
 
 3.1 efficiency
 --------------
@@ -113,95 +113,107 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
      - ``signoff sim benches/studies.toml efficiency --corner ss_hot_low --at vdd=1.2``
      - | code_forward_a = 8
        | code_forward_b = 8
-       | code_clamp_a = 8
-       | code_clamp_b = 8
-       | efficiency_pct = 91.204
-       | reverse_pct = 0.0148
-       | reverse_forward_a_pct = 0
-       | reverse_forward_b_pct = 0
-       | reverse_clamp_a_pct = 0
-       | reverse_clamp_b_pct = 0
-       | reverse_bridge_pct = 0.0147
-       | reverse_pin_pct = 0.0037
+       | code_clamp_a = 9
+       | code_clamp_b = 9
+       | efficiency_pct = 91.324
+       | reverse_pct = 0.0014
+       | reverse_forward_a_pct = 0.0001
+       | reverse_forward_b_pct = 0.0001
+       | reverse_clamp_a_pct = 0.0001
+       | reverse_clamp_b_pct = 0.0001
+       | reverse_bridge_pct = 0.0009
+       | reverse_pin_pct = 0.0003
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.6629
+       | control_vdd_ua = 0.5867
+       | control_terminal_ua = 0.0761
        | vrect_v = 1.2012
-       | drift_mv = -0.0128
-       | points_per_cycle = 978
-       | overshoot_v = 0.056
-     - | ``efficiency_rails``: met, 91.2044 % (at least 55) at ss_hot_low vdd=1.2
-       | ``reverse_charge``: met, 0.0148 % (at most 2) at ss_hot_low vdd=1.2
+       | drift_mv = 0.004
+       | points_per_cycle = 1008
+       | overshoot_v = 0.0572
+     - | ``efficiency_rails``: met, 91.3236 % (at least 55) at ss_hot_low vdd=1.2
+       | ``reverse_charge``: met, 0.0014 % (at most 2) at ss_hot_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ss_hot_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ss_hot_low vdd=1.2
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml efficiency --corner ff_cold_high --at vdd=1.8``
      - | code_forward_a = 8
        | code_forward_b = 8
-       | code_clamp_a = 8
-       | code_clamp_b = 8
-       | efficiency_pct = 92.96
-       | reverse_pct = 0.0448
-       | reverse_forward_a_pct = 0.0059
-       | reverse_forward_b_pct = 0.0059
-       | reverse_clamp_a_pct = 0.0059
-       | reverse_clamp_b_pct = 0.0059
-       | reverse_bridge_pct = 0.0211
-       | reverse_pin_pct = 0.0181
+       | code_clamp_a = 9
+       | code_clamp_b = 9
+       | efficiency_pct = 93.345
+       | reverse_pct = 0.0624
+       | reverse_forward_a_pct = 0.0156
+       | reverse_forward_b_pct = 0.0155
+       | reverse_clamp_a_pct = 0.0154
+       | reverse_clamp_b_pct = 0.0155
+       | reverse_bridge_pct = 0.0004
+       | reverse_pin_pct = 0.0311
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 1.1878
+       | control_vdd_ua = 1.0582
+       | control_terminal_ua = 0.1296
        | vrect_v = 1.8009
-       | drift_mv = -0.0381
-       | points_per_cycle = 1143
-       | overshoot_v = 0.0317
-     - | ``efficiency_rails``: met, 92.9604 % (at least 55) at ff_cold_high vdd=1.8
-       | ``reverse_charge``: met, 0.0448 % (at most 2) at ff_cold_high vdd=1.8
+       | drift_mv = 0.0029
+       | points_per_cycle = 1120
+       | overshoot_v = 0.0447
+     - | ``efficiency_rails``: met, 93.3446 % (at least 55) at ff_cold_high vdd=1.8
+       | ``reverse_charge``: met, 0.0624 % (at most 2) at ff_cold_high vdd=1.8
        | ``switch_edges_max``: met, 2 (at most 2) at ff_cold_high vdd=1.8
        | ``switch_edges_min``: met, 2 (at least 2) at ff_cold_high vdd=1.8
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml efficiency --corner ff_hot_low --at vdd=1.2``
      - | code_forward_a = 8
        | code_forward_b = 8
-       | code_clamp_a = 8
-       | code_clamp_b = 8
-       | efficiency_pct = 90.724
-       | reverse_pct = 1.0351
+       | code_clamp_a = 9
+       | code_clamp_b = 9
+       | efficiency_pct = 91.829
+       | reverse_pct = 0.0037
        | reverse_forward_a_pct = 0.0003
        | reverse_forward_b_pct = 0.0003
        | reverse_clamp_a_pct = 0.0001
        | reverse_clamp_b_pct = 0.0001
-       | reverse_bridge_pct = 1.0343
-       | reverse_pin_pct = 0.1289
+       | reverse_bridge_pct = 0.0029
+       | reverse_pin_pct = 0.0002
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.8748
+       | control_vdd_ua = 0.7761
+       | control_terminal_ua = 0.0987
        | vrect_v = 1.2012
-       | drift_mv = -0.0326
-       | points_per_cycle = 1020
-       | overshoot_v = 0.0835
-     - | ``efficiency_rails``: met, 90.7235 % (at least 55) at ff_hot_low vdd=1.2
-       | ``reverse_charge``: met, 1.0351 % (at most 2) at ff_hot_low vdd=1.2
+       | drift_mv = 0.0104
+       | points_per_cycle = 993
+       | overshoot_v = 0.0493
+     - | ``efficiency_rails``: met, 91.829 % (at least 55) at ff_hot_low vdd=1.2
+       | ``reverse_charge``: met, 0.0037 % (at most 2) at ff_hot_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ff_hot_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ff_hot_low vdd=1.2
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml efficiency --corner ss_rc_low --at vdd=1.2``
      - | code_forward_a = 8
        | code_forward_b = 8
-       | code_clamp_a = 8
-       | code_clamp_b = 8
-       | efficiency_pct = 89.656
+       | code_clamp_a = 9
+       | code_clamp_b = 9
+       | efficiency_pct = 89.829
        | reverse_pct = 0.0003
        | reverse_forward_a_pct = 0
        | reverse_forward_b_pct = 0
        | reverse_clamp_a_pct = 0
        | reverse_clamp_b_pct = 0
-       | reverse_bridge_pct = 0.0003
+       | reverse_bridge_pct = 0.0002
        | reverse_pin_pct = 0
        | edges_max = 2
        | edges_min = 2
-       | vrect_v = 1.2013
-       | drift_mv = 0.0157
-       | points_per_cycle = 899
-       | overshoot_v = 0.0641
-     - | ``efficiency_rails``: met, 89.6559 % (at least 55) at ss_rc_low vdd=1.2
+       | control_ua = 1.0491
+       | control_vdd_ua = 0.9258
+       | control_terminal_ua = 0.1234
+       | vrect_v = 1.2012
+       | drift_mv = 0.0132
+       | points_per_cycle = 973
+       | overshoot_v = 0.0642
+     - | ``efficiency_rails``: met, 89.8285 % (at least 55) at ss_rc_low vdd=1.2
        | ``reverse_charge``: met, 0.0003 % (at most 2) at ss_rc_low vdd=1.2
        | ``switch_edges_max``: met, 2 (at most 2) at ss_rc_low vdd=1.2
        | ``switch_edges_min``: met, 2 (at least 2) at ss_rc_low vdd=1.2
@@ -209,24 +221,27 @@ The ``efficiency`` bench (cores and drivers) gave the following results.
      - ``signoff sim benches/studies.toml efficiency --corner ff_rc_high --at vdd=1.8``
      - | code_forward_a = 8
        | code_forward_b = 8
-       | code_clamp_a = 8
-       | code_clamp_b = 8
-       | efficiency_pct = 93.105
-       | reverse_pct = 1.8215
-       | reverse_forward_a_pct = 0.072
-       | reverse_forward_b_pct = 0.072
-       | reverse_clamp_a_pct = 0.0896
-       | reverse_clamp_b_pct = 0.0896
-       | reverse_bridge_pct = 1.4984
-       | reverse_pin_pct = 0.3359
+       | code_clamp_a = 9
+       | code_clamp_b = 9
+       | efficiency_pct = 94.891
+       | reverse_pct = 0.2206
+       | reverse_forward_a_pct = 0.0546
+       | reverse_forward_b_pct = 0.0546
+       | reverse_clamp_a_pct = 0.0538
+       | reverse_clamp_b_pct = 0.0538
+       | reverse_bridge_pct = 0.0037
+       | reverse_pin_pct = 0.1082
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.7664
+       | control_vdd_ua = 0.6848
+       | control_terminal_ua = 0.0817
        | vrect_v = 1.8009
-       | drift_mv = 0.0359
-       | points_per_cycle = 1029
-       | overshoot_v = 0.0995
-     - | ``efficiency_rails``: met, 93.1052 % (at least 55) at ff_rc_high vdd=1.8
-       | ``reverse_charge``: met, 1.8215 % (at most 2) at ff_rc_high vdd=1.8
+       | drift_mv = -0.0002
+       | points_per_cycle = 1117
+       | overshoot_v = 0.0621
+     - | ``efficiency_rails``: met, 94.8912 % (at least 55) at ff_rc_high vdd=1.8
+       | ``reverse_charge``: met, 0.2206 % (at most 2) at ff_rc_high vdd=1.8
        | ``switch_edges_max``: met, 2 (at most 2) at ff_rc_high vdd=1.8
        | ``switch_edges_min``: met, 2 (at least 2) at ff_rc_high vdd=1.8
 
@@ -249,116 +264,131 @@ The ``twin_release`` bench (cores and drivers) gave the following results.
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 82.93
-       | reverse_pct = 0.0932
-       | reverse_forward_a_pct = 0.0001
-       | reverse_forward_b_pct = 0.0001
+       | efficiency_pct = 83.805
+       | reverse_pct = 0.0065
+       | reverse_forward_a_pct = 0.0002
+       | reverse_forward_b_pct = 0.0002
        | reverse_clamp_a_pct = 0.0001
        | reverse_clamp_b_pct = 0.0001
-       | reverse_bridge_pct = 0.0927
-       | reverse_pin_pct = 0.0501
+       | reverse_bridge_pct = 0.0061
+       | reverse_pin_pct = 0.0006
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.6291
+       | control_vdd_ua = 0.5759
+       | control_terminal_ua = 0.0532
        | vrect_v = 1.2002
-       | drift_mv = 0.0335
-       | points_per_cycle = 854
-       | overshoot_v = 0.094
+       | drift_mv = -0.0008
+       | points_per_cycle = 904
+       | overshoot_v = 0.0341
        | held_cycles = 0
-       | partner_lag_us = 0.0542
+       | partner_lag_us = 0.0667
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ss_hot_low
-       | ``late_clamp_follows_partner``: met, 0.0542 us (at most 1) at ss_hot_low
+       | ``late_clamp_follows_partner``: met, 0.0667 us (at most 1) at ss_hot_low
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml twin_release --corner ff_cold_high``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 39.37
-       | reverse_pct = 0.5806
-       | reverse_forward_a_pct = 0.0837
-       | reverse_forward_b_pct = 0.0837
-       | reverse_clamp_a_pct = 0.0852
-       | reverse_clamp_b_pct = 0.0774
-       | reverse_bridge_pct = 0.2506
-       | reverse_pin_pct = 0.34
+       | efficiency_pct = 43.642
+       | reverse_pct = 3.5222
+       | reverse_forward_a_pct = 0.8849
+       | reverse_forward_b_pct = 0.8842
+       | reverse_clamp_a_pct = 0.8788
+       | reverse_clamp_b_pct = 0.8699
+       | reverse_bridge_pct = 0.0045
+       | reverse_pin_pct = 1.7692
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 1.0894
+       | control_vdd_ua = 1.0235
+       | control_terminal_ua = 0.0659
        | vrect_v = 1.8
-       | drift_mv = 0.0026
-       | points_per_cycle = 1067
-       | overshoot_v = 0.1248
+       | drift_mv = -0.0016
+       | points_per_cycle = 1057
+       | overshoot_v = 0.0214
        | held_cycles = 0
-       | partner_lag_us = 0.0074
+       | partner_lag_us = 0.0117
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_cold_high
-       | ``late_clamp_follows_partner``: met, 0.0074 us (at most 1) at ff_cold_high
+       | ``late_clamp_follows_partner``: met, 0.0117 us (at most 1) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml twin_release --corner ff_hot_low``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 73.028
-       | reverse_pct = 5.9725
-       | reverse_forward_a_pct = 0.0016
-       | reverse_forward_b_pct = 0.0016
-       | reverse_clamp_a_pct = 0.0005
-       | reverse_clamp_b_pct = 0.0005
-       | reverse_bridge_pct = 5.9683
-       | reverse_pin_pct = 1.678
+       | efficiency_pct = 79.534
+       | reverse_pct = 0.0245
+       | reverse_forward_a_pct = 0.0021
+       | reverse_forward_b_pct = 0.0021
+       | reverse_clamp_a_pct = 0.0003
+       | reverse_clamp_b_pct = 0.0003
+       | reverse_bridge_pct = 0.0195
+       | reverse_pin_pct = 0.0026
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.8308
+       | control_vdd_ua = 0.7615
+       | control_terminal_ua = 0.0693
        | vrect_v = 1.2002
-       | drift_mv = 0.0138
-       | points_per_cycle = 1000
-       | overshoot_v = 0.0733
+       | drift_mv = 0.0008
+       | points_per_cycle = 921
+       | overshoot_v = 0.029
        | held_cycles = 0
-       | partner_lag_us = 0.0318
+       | partner_lag_us = 0.0402
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_hot_low
-       | ``late_clamp_follows_partner``: met, 0.0318 us (at most 1) at ff_hot_low
+       | ``late_clamp_follows_partner``: met, 0.0402 us (at most 1) at ff_hot_low
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml twin_release --corner ss_rc_low``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 73.587
-       | reverse_pct = 0.0021
+       | efficiency_pct = 74.994
+       | reverse_pct = 0.0019
        | reverse_forward_a_pct = 0.0001
        | reverse_forward_b_pct = 0.0001
        | reverse_clamp_a_pct = 0
        | reverse_clamp_b_pct = 0
-       | reverse_bridge_pct = 0.0018
-       | reverse_pin_pct = 0.0005
+       | reverse_bridge_pct = 0.0017
+       | reverse_pin_pct = 0.0003
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.9924
+       | control_vdd_ua = 0.9076
+       | control_terminal_ua = 0.0848
        | vrect_v = 1.2002
-       | drift_mv = -0.004
-       | points_per_cycle = 961
-       | overshoot_v = 0.1617
+       | drift_mv = 0.0028
+       | points_per_cycle = 950
+       | overshoot_v = 0.1605
        | held_cycles = 0
-       | partner_lag_us = 0.0801
+       | partner_lag_us = 0.0954
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ss_rc_low
-       | ``late_clamp_follows_partner``: met, 0.0801 us (at most 1) at ss_rc_low
+       | ``late_clamp_follows_partner``: met, 0.0954 us (at most 1) at ss_rc_low
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml twin_release --corner ff_rc_high``
      - | code_forward_a = 8
        | code_forward_b = 8
        | code_clamp_a = 8
        | code_clamp_b = 0
-       | efficiency_pct = 40.458
-       | reverse_pct = 27.736
-       | reverse_forward_a_pct = 2.6933
-       | reverse_forward_b_pct = 2.0842
-       | reverse_clamp_a_pct = 2.732
-       | reverse_clamp_b_pct = 3.3911
-       | reverse_bridge_pct = 16.836
-       | reverse_pin_pct = 10.486
+       | efficiency_pct = 57.216
+       | reverse_pct = 19.356
+       | reverse_forward_a_pct = 5.4467
+       | reverse_forward_b_pct = 4.2314
+       | reverse_clamp_a_pct = 4.2149
+       | reverse_clamp_b_pct = 5.4097
+       | reverse_bridge_pct = 0.0533
+       | reverse_pin_pct = 9.6729
        | edges_max = 2
        | edges_min = 2
+       | control_ua = 0.7188
+       | control_vdd_ua = 0.6736
+       | control_terminal_ua = 0.0453
        | vrect_v = 1.7999
-       | drift_mv = -0.0166
-       | points_per_cycle = 1031
-       | overshoot_v = 0.0824
+       | drift_mv = -0.002
+       | points_per_cycle = 1085
+       | overshoot_v = 0.0297
        | held_cycles = 0
        | partner_lag_us = 0.0075
      - | ``late_clamp_not_held``: met, 0 (at most 0) at ff_rc_high
@@ -380,68 +410,68 @@ results.
      - Rows judged
    * - ``ss_hot_low``
      - ``signoff sim benches/studies.toml coldstart --corner ss_hot_low``
-     - | passive_v = 1.3003
-       | terminal_ina_v = 1.7421
-       | terminal_inb_v = 1.7223
-       | active_v = 1.7502
-       | terminal_max_v = 1.7421
+     - | passive_v = 1.3002
+       | terminal_ina_v = 1.7486
+       | terminal_inb_v = 1.7249
+       | active_v = 1.7503
+       | terminal_max_v = 1.7486
        | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300293 V (at least 1.2) at ss_hot_low
+     - | ``coldstart_passive``: met, 1.300216 V (at least 1.2) at ss_hot_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ss_hot_low
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml coldstart --corner ff_cold_high``
      - | passive_v = 1.3001
-       | terminal_ina_v = 1.6587
-       | terminal_inb_v = 1.6838
+       | terminal_ina_v = 1.7038
+       | terminal_inb_v = 1.6793
        | active_v = 1.7502
-       | terminal_max_v = 1.6838
+       | terminal_max_v = 1.7038
        | takeover_cycles = 10
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300113 V (at least 1.2) at ff_cold_high
+     - | ``coldstart_passive``: met, 1.300078 V (at least 1.2) at ff_cold_high
        | ``coldstart_takeover``: met, 1 (at least 1) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml coldstart --corner ff_hot_low``
-     - | passive_v = 1.3003
-       | terminal_ina_v = 1.5879
-       | terminal_inb_v = 1.6092
-       | active_v = 1.7502
-       | terminal_max_v = 1.6092
+     - | passive_v = 1.3001
+       | terminal_ina_v = 1.5931
+       | terminal_inb_v = 1.6171
+       | active_v = 1.7501
+       | terminal_max_v = 1.6171
        | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300252 V (at least 1.2) at ff_hot_low
+     - | ``coldstart_passive``: met, 1.30015 V (at least 1.2) at ff_hot_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ff_hot_low
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml coldstart --corner ss_rc_low``
-     - | passive_v = 1.3001
-       | terminal_ina_v = 1.8035
-       | terminal_inb_v = 1.8261
-       | active_v = 1.7502
-       | terminal_max_v = 1.8261
+     - | passive_v = 1.3002
+       | terminal_ina_v = 1.8015
+       | terminal_inb_v = 1.8244
+       | active_v = 1.75
+       | terminal_max_v = 1.8244
        | takeover_cycles = 11
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300131 V (at least 1.2) at ss_rc_low
+     - | ``coldstart_passive``: met, 1.300191 V (at least 1.2) at ss_rc_low
        | ``coldstart_takeover``: met, 1 (at least 1) at ss_rc_low
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml coldstart --corner ff_rc_high``
-     - | passive_v = 1.3
-       | terminal_ina_v = 1.5879
-       | terminal_inb_v = 1.6089
-       | active_v = 1.7502
-       | terminal_max_v = 1.6089
-       | takeover_cycles = 11
+     - | passive_v = 1.3001
+       | terminal_ina_v = 1.5931
+       | terminal_inb_v = 1.6171
+       | active_v = 1.75
+       | terminal_max_v = 1.6171
+       | takeover_cycles = 10
        | takeover_edges_min = 2
        | takeover_edges_max = 2
        | takeover = 1
-     - | ``coldstart_passive``: met, 1.300001 V (at least 1.2) at ff_rc_high
+     - | ``coldstart_passive``: met, 1.300105 V (at least 1.2) at ff_rc_high
        | ``coldstart_takeover``: met, 1 (at least 1) at ff_rc_high
 
 3.4 quiescent
@@ -460,54 +490,74 @@ results.
      - Rows judged
    * - ``ss_hot_low``
      - ``signoff sim benches/studies.toml quiescent --corner ss_hot_low --at vdd=1.8``
-     - | supply_a_na = 677.46
-       | term_a_na = 16.035
-       | supply_b_na = 677.46
-       | term_b_na = 16.035
-       | iq_state_a_ua = 0.69349
-       | iq_state_b_ua = 0.69349
-       | iq_ua = 0.69349
-     - ``quiescent``: met, 0.693495 uA (at most 1.5) at ss_hot_low vdd=1.8
+     - | iq_a_vdd_na = 744.36
+       | iq_a_rail_na = 0.03
+       | iq_a_ina_na = 102.92
+       | iq_a_inb_na = 0
+       | iq_state_a_ua = 0.8473
+       | iq_b_vdd_na = 744.36
+       | iq_b_rail_na = 0.03
+       | iq_b_ina_na = 0
+       | iq_b_inb_na = 102.92
+       | iq_state_b_ua = 0.8473
+       | iq_ua = 0.8473
+     - ``quiescent``: met, 0.8473 uA (at most 1.5) at ss_hot_low vdd=1.8
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml quiescent --corner ff_cold_high --at vdd=1.8``
-     - | supply_a_na = 1041.5
-       | term_a_na = 20.527
-       | supply_b_na = 1041.5
-       | term_b_na = 20.527
-       | iq_state_a_ua = 1.062
-       | iq_state_b_ua = 1.062
-       | iq_ua = 1.062
-     - ``quiescent``: met, 1.06205 uA (at most 1.5) at ff_cold_high vdd=1.8
+     - | iq_a_vdd_na = 1168.3
+       | iq_a_rail_na = 0.02
+       | iq_a_ina_na = 156.67
+       | iq_a_inb_na = 0
+       | iq_state_a_ua = 1.3249
+       | iq_b_vdd_na = 1168.3
+       | iq_b_rail_na = 0.02
+       | iq_b_ina_na = 0
+       | iq_b_inb_na = 156.67
+       | iq_state_b_ua = 1.3249
+       | iq_ua = 1.3249
+     - ``quiescent``: met, 1.3249 uA (at most 1.5) at ff_cold_high vdd=1.8
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml quiescent --corner ff_hot_low --at vdd=1.8``
-     - | supply_a_na = 1193.5
-       | term_a_na = -275.88
-       | supply_b_na = 1193.5
-       | term_b_na = -275.88
-       | iq_state_a_ua = 0.91759
-       | iq_state_b_ua = 0.91759
-       | iq_ua = 0.91759
-     - ``quiescent``: met, 0.917592 uA (at most 1.5) at ff_hot_low vdd=1.8
+     - | iq_a_vdd_na = 976.49
+       | iq_a_rail_na = 0.36
+       | iq_a_ina_na = 133.74
+       | iq_a_inb_na = 0
+       | iq_state_a_ua = 1.1106
+       | iq_b_vdd_na = 976.49
+       | iq_b_rail_na = 0.36
+       | iq_b_ina_na = 0
+       | iq_b_inb_na = 133.74
+       | iq_state_b_ua = 1.1106
+       | iq_ua = 1.1106
+     - ``quiescent``: met, 1.1106 uA (at most 1.5) at ff_hot_low vdd=1.8
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml quiescent --corner ss_rc_low --at vdd=1.8``
-     - | supply_a_na = 1042
-       | term_a_na = 22.751
-       | supply_b_na = 1042
-       | term_b_na = 22.751
-       | iq_state_a_ua = 1.0648
-       | iq_state_b_ua = 1.0648
-       | iq_ua = 1.0648
-     - ``quiescent``: met, 1.0648 uA (at most 1.5) at ss_rc_low vdd=1.8
+     - | iq_a_vdd_na = 1186.1
+       | iq_a_rail_na = 0.02
+       | iq_a_ina_na = 158.99
+       | iq_a_inb_na = 0
+       | iq_state_a_ua = 1.3451
+       | iq_b_vdd_na = 1186.1
+       | iq_b_rail_na = 0.02
+       | iq_b_ina_na = 0
+       | iq_b_inb_na = 158.99
+       | iq_state_b_ua = 1.3451
+       | iq_ua = 1.3451
+     - ``quiescent``: met, 1.3451 uA (at most 1.5) at ss_rc_low vdd=1.8
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml quiescent --corner ff_rc_high --at vdd=1.8``
-     - | supply_a_na = 989.59
-       | term_a_na = -281.55
-       | supply_b_na = 989.59
-       | term_b_na = -281.55
-       | iq_state_a_ua = 0.70804
-       | iq_state_b_ua = 0.70804
-       | iq_ua = 0.70804
-     - ``quiescent``: met, 0.708036 uA (at most 1.5) at ff_rc_high vdd=1.8
+     - | iq_a_vdd_na = 745.66
+       | iq_a_rail_na = 0.36
+       | iq_a_ina_na = 102.3
+       | iq_a_inb_na = 0
+       | iq_state_a_ua = 0.8483
+       | iq_b_vdd_na = 745.66
+       | iq_b_rail_na = 0.36
+       | iq_b_ina_na = 0
+       | iq_b_inb_na = 102.3
+       | iq_state_b_ua = 0.8483
+       | iq_ua = 0.8483
+     - ``quiescent``: met, 0.8483 uA (at most 1.5) at ff_rc_high vdd=1.8
 
 3.5 bias_startup
 ----------------
@@ -526,50 +576,50 @@ The ``bias_startup`` bench (bias) gave the following results.
      - ``signoff sim benches/studies.toml bias_startup --corner ss_hot_low``
      - | ready_end = 1.2
        | vdd_end = 1.2
-       | i_supply = -1.7953e-07
-       | i_fa = 1.4968e-08
-       | i_fb = 1.4968e-08
+       | i_supply = -1.7952e-07
+       | i_fa = 1.4963e-08
+       | i_fb = 1.4963e-08
        | i_ca = 1.4767e-08
        | i_cb = 1.4767e-08
-       | early_fa = 1.4968e-08
-       | early_fb = 1.4968e-08
+       | early_fa = 1.4963e-08
+       | early_fb = 1.4963e-08
        | early_ca = 1.4767e-08
        | early_cb = 1.4767e-08
        | t_low = 0.01
-       | wake_v = 0.90411
-       | sleep_v = 0.79562
+       | wake_v = 0.86149
+       | sleep_v = 0.75958
        | started = 1
-       | iref_ramp20ms_na = 52.035
+       | iref_ramp20ms_na = 52.028
        | iq_block_na = 120.06
-       | iout_ifa_na = 14.968
+       | iout_ifa_na = 14.963
        | iout_ica_na = 14.767
-       | iref_ramp10us_na = 52.035
+       | iref_ramp10us_na = 52.028
      - | ``bias_startup``: met, 1 (at least 1) at ss_hot_low
-       | ``wake_level``: met, 0.90411 V (at most 1.04) at ss_hot_low
+       | ``wake_level``: met, 0.8614862 V (at most 1.04) at ss_hot_low
    * - ``ff_cold_high``
      - ``signoff sim benches/studies.toml bias_startup --corner ff_cold_high``
      - | ready_end = 1.8
        | vdd_end = 1.8
        | i_supply = -3.1884e-07
-       | i_fa = 2.6491e-08
-       | i_fb = 2.6491e-08
+       | i_fa = 2.6488e-08
+       | i_fb = 2.6488e-08
        | i_ca = 2.7122e-08
        | i_cb = 2.7122e-08
-       | early_fa = 2.6491e-08
-       | early_fb = 2.6491e-08
+       | early_fa = 2.6488e-08
+       | early_fb = 2.6488e-08
        | early_ca = 2.7122e-08
        | early_cb = 2.7122e-08
        | t_low = 0.0066667
-       | wake_v = 1.0202
-       | sleep_v = 0.92321
+       | wake_v = 0.99121
+       | sleep_v = 0.9007
        | started = 1
-       | iref_ramp20ms_na = 93.822
+       | iref_ramp20ms_na = 93.817
        | iq_block_na = 211.62
-       | iout_ifa_na = 26.491
+       | iout_ifa_na = 26.488
        | iout_ica_na = 27.122
-       | iref_ramp10us_na = 93.822
+       | iref_ramp10us_na = 93.817
      - | ``bias_startup``: met, 1 (at least 1) at ff_cold_high
-       | ``wake_level``: met, 1.020247 V (at most 1.04) at ff_cold_high
+       | ``wake_level``: met, 0.9912068 V (at most 1.04) at ff_cold_high
    * - ``ff_hot_low``
      - ``signoff sim benches/studies.toml bias_startup --corner ff_hot_low``
      - | ready_end = 1.2
@@ -584,8 +634,8 @@ The ``bias_startup`` bench (bias) gave the following results.
        | early_ca = 1.9639e-08
        | early_cb = 1.9639e-08
        | t_low = 0.01
-       | wake_v = 0.8943
-       | sleep_v = 0.78965
+       | wake_v = 0.8484
+       | sleep_v = 0.75061
        | started = 1
        | iref_ramp20ms_na = 69.104
        | iq_block_na = 158.74
@@ -593,55 +643,55 @@ The ``bias_startup`` bench (bias) gave the following results.
        | iout_ica_na = 19.639
        | iref_ramp10us_na = 69.104
      - | ``bias_startup``: met, 1 (at least 1) at ff_hot_low
-       | ``wake_level``: met, 0.8943022 V (at most 1.04) at ff_hot_low
+       | ``wake_level``: met, 0.8484017 V (at most 1.04) at ff_hot_low
    * - ``ss_rc_low``
      - ``signoff sim benches/studies.toml bias_startup --corner ss_rc_low``
      - | ready_end = 1.2
        | vdd_end = 1.2
-       | i_supply = -2.9233e-07
-       | i_fa = 2.4427e-08
-       | i_fb = 2.4427e-08
-       | i_ca = 2.344e-08
-       | i_cb = 2.344e-08
-       | early_fa = 2.4427e-08
-       | early_fb = 2.4427e-08
-       | early_ca = 2.344e-08
-       | early_cb = 2.344e-08
+       | i_supply = -2.9229e-07
+       | i_fa = 2.4408e-08
+       | i_fb = 2.4408e-08
+       | i_ca = 2.3438e-08
+       | i_cb = 2.3438e-08
+       | early_fa = 2.4408e-08
+       | early_fb = 2.4408e-08
+       | early_ca = 2.3438e-08
+       | early_cb = 2.3438e-08
        | t_low = 0.01
-       | wake_v = 1.0436
-       | sleep_v = 0.9486
+       | wake_v = 1.0132
+       | sleep_v = 0.92762
        | started = 1
-       | iref_ramp20ms_na = 83.766
+       | iref_ramp20ms_na = 83.73
        | iq_block_na = 196.6
-       | iout_ifa_na = 24.427
-       | iout_ica_na = 23.44
-       | iref_ramp10us_na = 83.766
+       | iout_ifa_na = 24.407
+       | iout_ica_na = 23.438
+       | iref_ramp10us_na = 83.73
      - | ``bias_startup``: met, 1 (at least 1) at ss_rc_low
-       | ``wake_level``: missed, 1.0436 V (at most 1.04) at ss_rc_low
+       | ``wake_level``: met, 1.013211 V (at most 1.04) at ss_rc_low
    * - ``ff_rc_high``
      - ``signoff sim benches/studies.toml bias_startup --corner ff_rc_high``
      - | ready_end = 1.8
        | vdd_end = 1.8
-       | i_supply = -1.9933e-07
-       | i_fa = 1.6552e-08
-       | i_fb = 1.6552e-08
-       | i_ca = 1.7221e-08
-       | i_cb = 1.7221e-08
-       | early_fa = 1.6552e-08
-       | early_fb = 1.6552e-08
-       | early_ca = 1.7221e-08
-       | early_cb = 1.7221e-08
+       | i_supply = -1.9934e-07
+       | i_fa = 1.6553e-08
+       | i_fb = 1.6553e-08
+       | i_ca = 1.7222e-08
+       | i_cb = 1.7222e-08
+       | early_fa = 1.6553e-08
+       | early_fb = 1.6553e-08
+       | early_ca = 1.7222e-08
+       | early_cb = 1.7222e-08
        | t_low = 0.0066667
-       | wake_v = 0.8735
-       | sleep_v = 0.76144
+       | wake_v = 0.82852
+       | sleep_v = 0.72076
        | started = 1
-       | iref_ramp20ms_na = 59.103
-       | iq_block_na = 131.78
-       | iout_ifa_na = 16.552
-       | iout_ica_na = 17.221
-       | iref_ramp10us_na = 59.103
+       | iref_ramp20ms_na = 59.106
+       | iq_block_na = 131.79
+       | iout_ifa_na = 16.553
+       | iout_ica_na = 17.222
+       | iref_ramp10us_na = 59.106
      - | ``bias_startup``: met, 1 (at least 1) at ff_rc_high
-       | ``wake_level``: met, 0.8734991 V (at most 1.04) at ff_rc_high
+       | ``wake_level``: met, 0.828519 V (at most 1.04) at ff_rc_high
 
 3.6 bias_loop
 -------------

@@ -17,7 +17,9 @@ switches and two NMOS ground clamps are each closed and opened by their own
 continuous-time common-gate comparator, which senses the drop across its
 switch. Each comparator has a 4-bit binary current trim, set at production
 test through pins. A passive bridge of low-threshold devices carries the
-rail from 0 V until a beta-multiplier bias wakes the comparators.
+rail from 0 V until a beta-multiplier bias wakes the comparators. Once
+``ready`` is asserted, a series switch cuts each forward device of the
+bridge off the terminal, so the bridge no longer leaks from the rail.
 
 At the rated source into 60 kohm the rail settles at 1.445 V and the bridge
 converts 93.0 % of the power into its terminals, with the forward cores,
@@ -41,7 +43,7 @@ driver.
                   │    └─ clamp_driver a
             inb ──┼─ forward_core b*, forward_driver b ──────────── vrect
                   ├─ clamp_core b*, clamp_driver b ──────────────── pgnd
-                  └─ coldstart_bridge* (4 diode-connected LVT devices)
+                  └─ coldstart_bridge* (4 diode-connected LVT devices, forward pair cut by ready)
 
    vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
    bias* (beta multiplier, start-up, ready) ── en, vdd, vss

@@ -581,10 +581,57 @@ stack is L 1.5 um in place of 2.5 um. Shorter stacks gave little (0.990 V
 and 0.987 V at slow for L 1.25 and 1.0 um, the last on a bin edge). The
 drawn bias now wakes at 0.9957, 0.9429 and 0.8510 V at slow, tt and fast
 and at 1.0132 V at the crossing of ss, 1.2 V and 0 C with low resistors
-and capacitors, and the bridge starts into 42.62 kohm at slow
-(``make start-load`` on the commit that merged the bias, with the drivers
-as before note 1.41). The figures of the datasheet come from the final
-runs.
+and capacitors, and the bridge starts into 42.62 kohm at slow, 11 % heavier than the
+47.4 kohm that holds 1.2 V (``signoff sim benches/studies.toml start_load
+--corner slow``, on the bias branch and again with the gated bridge of
+note 1.43 and the drivers of note 1.41 merged, both 42.62 kohm with
+42.04 kohm failing). The bisection's step is 1.4 %, so the figure lies
+within 1 % of the 43 kohm goal.
+
+1.43 Passive bridge leaking through active operation
+----------------------------------------------------
+
+At fast and 1.8 V the reverse charge summed over the conduction paths was
+1.747 %, of which 1.503 points was the passive bridge (review R22). Its
+forward devices keep gate and source on the rail, and each leaked about
+0.37 uA into a terminal held low at ff and 70 C for as long as the part
+ran. Each forward device now reaches its terminal through a series
+pfet_01v8 whose gate is ``ready``. Before ``ready`` the gate is at 0 V and
+the terminal, a diode drop over the rail, is its drive. Once ``ready`` is
+high the switch is off and the stack leaks 2.65 pA against 286 nA for the
+diode alone (DC run at ff, 70 C, rail 1.8 V, terminal 0 V). The first
+switch, W 40 / L 0.5 um, slowed the bridge's own start at slow from
+32.736 ms to 33.478 ms to 1.3 V, because the switch has little drive while
+the rail is under about 0.5 V. At L 0.35 um it takes 32.888 ms, and the
+drawn bridge passes ``bridge``, ``coldstart``, ``heavy_start`` and
+``restart`` at slow. An lvt switch was set aside after a DC run (50 nA for
+the stack at L 0.5 um, about 0.26 % of forward charge). ``efficiency`` at
+fast and 1.8 V gives a sum of 0.2566 % with the bridge at 0.0037 %, and the
+crossing of ff, 1.8 V and 70 C with high resistors and capacitors 0.3597 %
+(``signoff sim`` runs on the bridge's branch, drawn blocks extracted).
+
+1.44 Mid-code trim step
+-----------------------
+
+The trim keeps the latest code that reads early, so a trimmed threshold
+lies within one step above zero, and the largest step bounds the offset
+row (review R26). In the 20 seeds of ``offset`` the forward step from code
+7 to 8 reached 3.54 mV. With units of W 0.5 / L 4 um the step from bit 3
+to bits 2 to 0 set 15 units against each other. Each trim unit is now two
+devices of W 0.74 / L 4 um in series, about three times the gate area of a
+branch unit, which carries 0.70 of a branch unit's current in the forward
+core and 0.54 in the clamp core. The nominal steps fall from 1.9 to
+1.33 mV and from 1.4 to 0.75 mV. A unary upper half was set aside before
+drawing. It needs about 100 steering switches, and with today's units
+(6.6 % spread a unit, 10 schematic copies) it still reached about 2.5 mV.
+Wider pfet pairs in the clamp lowered its step instead of raising it
+(0.69 mV at W 1.0 um against 0.75 mV at W 0.74 um), because their current
+per width falls as the width grows. The smaller steps narrow the trim
+range: the sigma over the half range rose to 0.226 (forward a) and 0.218
+(clamp b), against 0.25 for four sigmas, so the range margin is now thin.
+The first trim-step study drew no mismatch, because the sign-off draws it
+only for a row with samples, and a run of 100 copies of each core needed
+8.7 GB and outlasted its hour, so the study is ten runs of 20 copies.
 
 2. Simulation cost
 ==================

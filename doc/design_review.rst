@@ -16,8 +16,10 @@ first review of the architecture, C1 to C4 from the second review of the
 plan and the specification, R8 to R12 from the review of the first
 transistor-level cut, R13 and R14 from the review of the loss model,
 R15 to R18 from the review of the landed design, each checked by a run on
-the landed netlists before it was fixed, and R19 to R21 from the drawing
-of the clamp cores, the bias and the passive bridge.
+the landed netlists before it was fixed, R19 to R21 from the drawing
+of the clamp cores, the bias and the passive bridge, and R22 to R26 from
+the review of the drawn blocks, each checked by a run on the drawn
+netlists.
 "Pending" means the covering run is not built yet and is listed in
 ``signoff/pending``.
 
@@ -307,7 +309,78 @@ of the clamp cores, the bias and the passive bridge.
        in two runs outside CI on the commit "Plant the diode-column typo
        in the shared core drawing in place of the schematic diode slip".
        Without them the unmerged extraction chattered at idle, and
-       ``quiescent`` printed a false figure (design note 1.39). It now
-       refuses a state with negative current.
+       ``quiescent`` printed a false figure (design note 1.39). It then
+       refused a state with negative current. Its count now takes only
+       the drawn part of each source (R24), so a state can no longer
+       return current, and Magic's unmerged netlist is still to be
+       compared with the merged one.
      - The two ``rated`` runs named in the fix; ``quiescent`` on the merged
        extraction.
+   * - R22
+     - The 2 % reverse-charge row held by 0.25 points at fast, and the
+       margin was the passive bridge's leakage: at fast and 1.8 V the sum
+       was 1.747 %, 1.503 points of it the bridge, and the crossing of
+       ff, 1.8 V and 70 C with high resistors and capacitors gave 1.82 %.
+       Each forward device of the bridge leaked about 0.37 uA from the
+       rail all through active operation.
+     - high
+     - Each forward device of the bridge reaches its terminal through a
+       series pfet_01v8 of W 40 / L 0.35 um whose gate is ``ready``: on
+       with no bias before ``ready``, open after it (design note 1.43).
+       The bridge's share is 0.0037 % at fast and 1.8 V.
+     - ``efficiency`` at every corner with the per-path split
+       (``reverse_bridge_pct``), the range crossing ``ff_rc_high``
+       (``make crossings``), and ``coldstart``, ``heavy_start`` and
+       ``restart`` at slow for the start before ``ready``.
+   * - R23
+     - The start-up margin into the heaviest load was thin. The bridge
+       started into 45.0 kohm at slow against the 47.4 kohm that holds
+       1.2 V once active, and at the crossing of ss, 1.2 V and 0 C with
+       low resistors and capacitors the drawn bias woke at 1.0436 V, over
+       the project's 1.04 V.
+     - medium
+     - The four core bias outputs reach their cores through switches
+       opened by ``ready``, and the wake stack is L 1.5 um (design note
+       1.42). The bridge starts into 42.62 kohm at slow, and the wake at
+       that crossing is 1.0132 V.
+     - ``make start-load`` (outside CI), ``heavy_start`` at slow in CI,
+       ``bias_startup`` (row ``wake_level``) at every corner and every
+       crossing (``make crossings``), and the sleep run of the start-load
+       study, in which every switch still closes and opens once a cycle
+       down to the sleep level.
+   * - R24
+     - ``quiescent`` subtracted the current that a clamp comparator's
+       input branch pushes into the low terminal, and its 1 Mohm hold kept
+       the high terminal 34 mV under the rail, so the forward input branch
+       ran starved.
+     - medium
+     - Each terminal is driven straight from a source, the high one at the
+       rail and the low one at ``pgnd``, then swapped, and only the drawn
+       part of each source's current counts (``benches/quiescent_post.py``).
+       On that count the drivers' first stages drew 693 nA at a mid-rail
+       comparator output, and they are now L 8 um (design note 1.41).
+       ``rated`` prints beside it the control current averaged over the
+       rated cycles, from ammeters on ``vdd`` and on the comparators'
+       terminal branches.
+     - ``quiescent`` (locked row) at tt, 1.8 V, the stretch row
+       ``control_current`` of ``rated`` at tt, ``tests/test_quiescent_post.py``
+       and ``tests/test_control_probes.py``.
+   * - R25
+     - The idle state of Magic's unmerged extraction differs from the
+       merged one, and its cause is not established.
+     - low
+     - Pending. It belongs to the drivers' issue, in which the whole macro
+       is compared merged and unmerged.
+     - Not run yet.
+   * - R26
+     - The trim can leave a comparator a whole step early, and the
+       mid-code step of the binary DAC spread to nearly twice its size:
+       3.54 mV from code 7 to 8 in forward a, seed 19.
+     - medium
+     - Each trim unit is two devices of W 0.74 / L 4 um in series, which
+       cuts the unit's spread and its current (design note 1.44). The
+       nominal steps are 1.33 mV (forward) and 0.75 mV (clamp). The trim
+       range still covers four sigmas, with less margin than before.
+     - ``make trim-steps`` (outside CI, 200 copies of each core type), and
+       ``offset``, which prints the step at each trimmed code
+       (``step_mv_*``).

@@ -6,7 +6,8 @@ into a DC rail of 1.2 to 1.8 V across 0 to 70 C, on 1.8 V devices of the
 SKY130 kit. Two PMOS forward switches and two NMOS clamp switches are each
 closed by their own continuous-time common-gate comparator with a 4-bit
 offset trim. A passive bridge of low-threshold devices charges the rail from
-0 V until a beta-multiplier bias wakes the comparators. The trim pins are
+0 V until a beta-multiplier bias wakes the comparators, and its forward
+devices are cut off the terminals once `ready` is asserted. The trim pins are
 decoded with bit 3 low-active, so a part with every pin low runs at mid
 code 8.
 
@@ -17,7 +18,7 @@ code 8.
                   │    └─ clamp_driver a
             inb ──┼─ forward_core b*, forward_driver b ──────────── vrect
                   ├─ clamp_core b*, clamp_driver b ──────────────── pgnd
-                  └─ coldstart_bridge* (4 diode-connected LVT devices)
+                  └─ coldstart_bridge* (4 diode-connected LVT devices, forward pair cut by ready)
 
    vrect ── 20 pF MIM ── 470 nF + 1 ohm (board) ── load
    bias* (beta multiplier, start-up, ready) ── en, vdd, vss
