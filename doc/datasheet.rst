@@ -116,31 +116,31 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Efficiency, rated point
      - rated source into 60 kohm, after trim, tt
      - at least 70 % (stretch 80 %)
-     - 93.03 %
-     - 93.42 %
+     - 93.24 %
+     - 93.55 %
      - ``rated``, ``model``
    * - Rail, rated point
      - as above, rail settled, every corner
      - 1.2 to 1.8 V
-     - 1.433 to 1.448 V
-     - 1.457 V (tt)
+     - 1.447 to 1.450 V
+     - 1.458 V (tt)
      - ``rated``, ``model``
    * - Rail after cold start
      - from 0 V into 60 kohm, 100 ms, tt
      - 1.2 to 1.8 V
-     - 1.424 V
+     - 1.427 V
      -
      - ``typical``
    * - Efficiency, held rail
      - rail held at 1.2 V and 1.8 V, every corner, after trim at 27 C
      - at least 55 %
-     - 90.58 % worst (slow, 1.2 V)
+     - 90.71 % worst (slow, 1.2 V)
      -
      - ``efficiency``
    * - Reverse charge
      - as above, sum over the conduction paths, share of the forward charge a cycle
      - at most 2 %
-     - 1.75 % worst (fast, 1.8 V)
+     - 0.134 % worst (fast, 1.8 V)
      - 0 % (tt, rated)
      - ``efficiency``, ``model``
    * - Gate edges a cycle
@@ -152,39 +152,45 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Trimmed offset
      - turn-off threshold of every comparator, 20 seeds, tt
      - at most 3 mV
-     - 2.10 mV worst (seed 19)
+     - 0.746 mV worst (forward b, seed 2)
      -
      - ``offset``
    * - Trimmed offset, drawn forward core
      - extracted core in a half-bridge fixture, 20 seeds, tt
      - at most 3 mV
-     - 1.64 mV worst (seed 5)
+     - 0.957 mV worst (seed 19)
      -
      - ``core_trim``
    * - Trimmed offset, drawn clamp core
      - as above
      - at most 3 mV
-     - 0.96 mV worst (seed 19)
+     - 0.524 mV worst (seed 12)
      -
      - ``core_trim``
    * - Offset sigma before trim
      - forward a, forward b, clamp a, clamp b, code 8, 20 seeds, tt
      - reported
-     - 1.57, 2.16, 1.05, 0.88 mV
+     - 2.01, 2.10, 0.93, 0.85 mV
      -
      - ``offset``
    * - Sigma over the trim half range
      - as above
      - at most 0.25
-     - 0.111, 0.152, 0.100, 0.084
+     - 0.202, 0.208, 0.167, 0.150
      -
      - ``offset``
    * - Quiescent current
-     - bias, comparators and drivers at idle, 1.8 V, tt
+     - bias, comparators and drivers at idle, 1.8 V, tt, each terminal held straight at the rail or ``pgnd``, every drawn current counted
      - at most 1.5 uA
-     - 0.875 uA
-     - 0.875 uA (block run)
-     - ``quiescent``, ``model``
+     - 1.087 uA
+     -
+     - ``quiescent``
+   * - Control current
+     - averaged over the rated cycles after trim, from ``vdd`` and the terminals, tt
+     - reported
+     - 0.903 uA (0.801 from ``vdd``, 0.102 from the terminals)
+     - 1.131 uW (control loss)
+     - ``rated``, ``model``
    * - Passive rail
      - from 0 V into 120 kohm, ``en`` low, slow
      - at least 1.2 V
@@ -200,19 +206,19 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Start into the heaviest load
      - from 0 V into 48 kohm, slow
      - rail passes 1.2 V, every switch once a cycle
-     - ``ready`` at 1.016 V, rail 1.211 V, 28 cycles
+     - ``ready`` at 0.985 V (42.0 ms), rail 1.212 V, 28 cycles
      -
      - ``heavy_start``
    * - Restart after a 20 ms source gap
      - rated source into 60 kohm, tt and slow
      - ``ready`` falls and rises, every switch once a cycle
-     - met, lowest rail 0.695 V (tt), 0.697 V (slow)
+     - met, lowest rail 0.697 V (tt), 0.699 V (slow)
      -
      - ``restart``
    * - Wake level
      - 20 ms supply ramp, every corner
      - at most 1.04 V
-     - 1.026 V (slow), 0.977 V (tt), 0.896 V (fast)
+     - 0.996 V (slow), 0.943 V (tt), 0.851 V (fast)
      -
      - ``bias_startup``
    * - Unprogrammed part, weak source
@@ -224,7 +230,7 @@ column is from the ``model`` bench at tt (section 7), in the same run.
    * - Latest code, weak source
      - every comparator at code 0, 15 uA, rail held at 1.4 V, tt
      - every switch once a cycle
-     - not met: forward a and clamp b stay closed (open item)
+     - met, 29 % of the forward charge back in each switch
      -
      - ``latest_codes_weak``
    * - Bias start-up
@@ -243,7 +249,7 @@ column is from the ``model`` bench at tt (section 7), in the same run.
      - efficiency at the rated point, tt
      - at most 3 pp
      -
-     - 0.39 pp
+     - 0.31 pp
      - ``model``
    * - Trim misses of the model
      - codes the model picks and the transistors reject, tt
@@ -267,22 +273,22 @@ terminal.
    * - Path (``efficiency``, fast, 1.8 V)
      - Backward charge
    * - Forward switch a, b
-     - 0.054 %, 0.054 %
+     - 0.033 %, 0.033 %
    * - Clamp a, b
-     - 0.069 %, 0.069 %
+     - 0.032 %, 0.032 %
    * - Passive bridge
-     - 1.503 %
+     - 0.0037 %
    * - Sum (``reverse_pct``)
-     - 1.747 %
+     - 0.134 %
    * - Rail pin, netted (``reverse_pin_pct``)
-     - 0.339 %
+     - 0.065 %
 
-Most of it is leakage of the passive bridge's low-threshold devices from
-the rail into the low terminal at 70 C. The drawn bridge's W 5 um fingers
-leak more than the schematic's single card of W 40 um (design note 1.36).
-With the rated source the sum is 1.21 % at fast, and with a 15 uA source
-into a rail held at 1.4 V the bridge's share alone is 7.9 % at fast
-(``unprogrammed_weak``), which no row bounds.
+The passive bridge's forward devices reach the terminals through switches
+that ``ready`` opens, so once active the bridge leaks 2.65 pA a side at ff
+and 70 C against 286 nA without them (design note 1.43). Before that cut
+the bridge alone took 1.503 % at fast and 1.8 V. With the rated source the
+sum is 0.0067 % at fast, and with a 15 uA source into a rail held at 1.4 V
+it is 0.034 % at fast (``unprogrammed_weak``).
 
 The turn-off threshold that the offset row judges is the static trip point
 plus the turn-off delay times the slope of the sensed drop. The table
@@ -297,17 +303,18 @@ range over both comparators of a type (``offset``, same run).
      - Forward
      - Clamp
    * - Static trip point
-     - +0.50 mV (-0.37 to +2.47)
-     - +0.53 mV (-0.14 to +1.37)
+     - +0.53 mV (-0.14 to +1.28)
+     - +0.32 mV (-0.07 to +0.69)
    * - Turn-off delay
-     - 4.05 us (3.64 to 4.53)
-     - 3.36 us (3.00 to 3.67)
+     - 6.69 us (5.97 to 7.67)
+     - 6.55 us (5.94 to 7.25)
    * - Turn-off threshold
-     - +0.11 mV (-0.74 to +2.10)
-     - +0.28 mV (-0.38 to +1.14)
+     - -0.10 mV (-0.75 to +0.64)
+     - -0.17 mV (-0.52 to +0.22)
 
-The clamp's delay is about twice that of its schematic (1.59 us) on the
-extraction, and the trim takes it up with the static trip point. The
+The delays rose from 4.05 us (forward) and 3.36 us (clamp) with the new
+trim units and the drivers' first stages at L 8 um (design notes 1.41 and
+1.44), and the trim takes them up with the static trip point. The
 drawn blocks and their own rows are given in section 9.
 
 5. Operating limits
@@ -329,22 +336,22 @@ The limits below hold for every use of the IP.
    * - Source
      - rated 50 uA peak at 500 Hz, 2 nF, 1 Mohm
    * - Load for a start from 0 V
-     - at least 45.0 kohm (slow), 41.5 kohm (tt), 36.7 kohm (fast)
+     - at least 42.62 kohm (slow), 38.73 kohm (tt), 33.32 kohm (fast)
 
 The bridge starts from 0 V only while the passive rail into the load passes
-the wake level of the bias. The heaviest load into which it starts was
-found at each corner by the ``start_load`` study (``make start-load``,
-``signoff sim benches/studies.toml start_load --corner C`` on commit
-"Simulate each drawn block from its extraction with the parallel units
-merged, and plant the layout slips in the block configurations", drawn
-blocks extracted, drivers as schematic). Each step of its bisection
-starts 30 mV under the wake level and counts as a start when ``ready``
-rises within 30 ms and stays high. The load that holds 1.2 V once the
-bridge is active is 47.4 kohm at slow (25.34 uA into a rail held at
-1.2 V, ``held_rail`` study, same commit), so every load of the rail range
-starts at every corner. The wake and sleep levels on ``vdd`` are given
-below, from ``bias_startup`` (20 ms supply ramp, drawn bias alone in the
-rectifier's sign-off run).
+the wake level of the bias. Before ``ready`` the core bias outputs are held
+off, so the bias and cores draw little from the rail while it charges. The
+heaviest load into which the bridge starts was found at each corner by the
+``start_load`` study (``make start-load``, ``signoff sim
+benches/studies.toml start_load --corner C`` on the circuits of the CI run
+named in the README, drawn blocks extracted, drivers as schematic). Each
+step of its bisection starts 30 mV under the wake level and counts as a
+start when ``ready`` rises within 30 ms and stays high. The load that holds
+1.2 V once the bridge is active is 47.4 kohm at slow (25.34 uA into a rail
+held at 1.2 V, ``held_rail`` study), so the heaviest start at slow is 11 %
+heavier and every load of the rail range starts at every corner. The wake
+and sleep levels on ``vdd`` are given below, from ``bias_startup`` (20 ms
+supply ramp, drawn bias, in the rectifier's CI run).
 
 .. list-table::
    :header-rows: 1
@@ -355,27 +362,28 @@ rectifier's sign-off run).
      - Heaviest start-up load
      - Lightest load that fails
    * - slow
-     - 1.026 V
-     - 0.928 V
-     - 45.0 kohm
-     - 44.4 kohm
+     - 0.996 V
+     - 0.907 V
+     - 42.62 kohm
+     - 42.04 kohm
    * - tt
-     - 0.977 V
-     - 0.875 V
-     - 41.5 kohm
-     - 40.9 kohm
+     - 0.943 V
+     - 0.846 V
+     - 38.73 kohm
+     - 38.20 kohm
    * - fast
-     - 0.896 V
-     - 0.789 V
-     - 36.7 kohm
-     - 36.2 kohm
+     - 0.851 V
+     - 0.748 V
+     - 33.32 kohm
+     - 32.87 kohm
 
-At slow the margin between the load that holds 1.2 V and the heaviest
-start-up load is about 5 %. At the range crossing of ss, 1.2 V and 0 C
-with low resistors and capacitors the drawn bias wakes at 1.044 V, over
-the project's 1.04 V, which is an open item (``doc/corners.rst``). Below the sleep level the drivers hold every
-switch open, and the bridge takes over again once the passive path has
-lifted the rail past the wake level (``restart``, section 4).
+The same study holds the rail 50 mV over the wake level and takes it down
+at 10 mV/ms. Every switch closes and opens once a cycle until ``ready``
+falls at the sleep level. At the range crossing of ss, 1.2 V and 0 C with
+low resistors and capacitors the drawn bias wakes at 1.013 V
+(``doc/corners.rst``). Below the sleep level the drivers hold every switch
+open, and the bridge takes over again once the passive path has lifted
+the rail past the wake level (``restart``, section 4).
 
 The IP has no protection of its own against a rail above 1.8 V. That is
 left to the regulator that follows, and the load must keep the rail at or
@@ -393,17 +401,65 @@ the 2 us average of the ``vrect`` current, where a dip below -1 uA reads
 late. The kept code is one above the highest code that read late. At
 nominal devices the procedure picks code 8 on all four comparators.
 
+Each trim unit is two devices of W 0.74 / L 4 um in series, steered
+between the comparator's input and reference branches. The units carry
+0.70 of a branch unit's current in the forward core and 0.54 in the clamp
+core, so the nominal step is 1.33 mV (forward) and 0.75 mV (clamp). A kept
+code lies within one step above zero, so the largest step bounds the
+trimmed offset. The largest step is the one from code 7 to 8, where bit 3
+is weighed against bits 2 to 0. The trim-step study below (``make
+trim-steps``, outside CI) reads every step of many mismatched copies of
+each core in one-core runs, and ``offset`` prints the step at each
+comparator's kept code (``step_mv_*``).
+
+The study ran ten samples of 20 copies of each core at tt, 200 copies a
+type, on the merged extraction of the cores (``signoff sim
+benches/studies.toml trim_steps --corner tt -j 4``, then ``python3
+benches/trim_steps.py --summary`` over the ten logs, on the commit of the
+crossing run named in the README). The steps of one kind of carry are
+alike, and the table below gives one of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (200 copies, tt)
+     - Forward mean, sigma
+     - Forward at 4.5 sigma
+     - Clamp mean, sigma
+     - Clamp at 4.5 sigma
+   * - 0 to 1 (bit 0)
+     - 1.349 mV, 0.060 mV
+     - 1.620 mV
+     - 0.753 mV, 0.033 mV
+     - 0.901 mV
+   * - 1 to 2 (bit 1 against bit 0)
+     - 1.335 mV, 0.096 mV
+     - 1.768 mV
+     - 0.745 mV, 0.055 mV
+     - 0.993 mV
+   * - 3 to 4 (bit 2 against bits 1 and 0)
+     - 1.322 mV, 0.153 mV
+     - 2.009 mV
+     - 0.743 mV, 0.087 mV
+     - 1.135 mV
+   * - 7 to 8 (bit 3 against bits 2 to 0), the largest
+     - 1.325 mV, 0.240 mV
+     - 2.406 mV
+     - 0.726 mV, 0.117 mV
+     - 1.252 mV
+
+The largest step at 4.5 sigma is 2.406 mV (forward) against the 2.5 mV
+goal, and 1.252 mV (clamp). Before the series-pair units the forward step
+from 7 to 8 reached 3.54 mV in 20 seeds.
+
 Bit 3 of each trim word is low-active, so the pins of an unprogrammed part
 (every pin low) set mid code 8. Pins 1000 set code 0 and pins 0111 code 15.
-A late code locks a pair under a weak source. With every comparator at
-code 0 and a 15 uA source, the reverse drop (15 uA through about 650 ohm)
-never reaches the late threshold of code 0 (about 14 mV), so the pair
-stays closed and the rail discharges through it (``latest_codes_weak``,
-open in ``signoff/pending``). The trim procedure never leaves a comparator
-late, and an unprogrammed part at code 8 runs under that source at every
-corner (``unprogrammed_weak``), but a part whose mismatch places its
-pair more than Ip x Ron late at code 8 can lock under a weak source until
-it is trimmed.
+A late code releases a pair late under a weak source. With every
+comparator at code 0 (about 10.6 mV late) and a 15 uA source into a rail
+held at 1.4 V, each switch still closes and opens once a cycle, but each
+carries 29 % of its forward charge back (``latest_codes_weak``, tt). The
+trim procedure never leaves a comparator late, and an unprogrammed part at
+code 8 runs under that source at every corner (``unprogrammed_weak``).
 
 7. Loss model
 =============
@@ -436,17 +492,17 @@ below (``model`` bench in the CI run).
      - Model
      - Transistors
    * - Efficiency
-     - 93.42 %
-     - 93.03 %
+     - 93.55 %
+     - 93.24 %
    * - Rail
-     - 1.457 V
-     - 1.446 V
+     - 1.458 V
+     - 1.448 V
    * - Reverse charge
-     - 0 %
-     - 0.0095 %
+     - 0.0001 %
+     - 0.0005 %
    * - Codes (forward a, b, clamp a, b)
-     - 8, 8, 8, 8
-     - 8, 8, 8, 8
+     - 8, 8, 9, 9
+     - 8, 8, 9, 9
 
 The model's losses at the rated point at tt are listed below. Reverse
 conduction and the early tail cost charge, not power in the bridge, so they
@@ -460,9 +516,9 @@ show in the rail rather than in a loss.
    * - Switch conduction
      - 1.31 uW
    * - Control current
-     - 1.18 uW
+     - 1.13 uW
    * - Turn-on overshoot
-     - 0.0005 uW
+     - 0.0011 uW
    * - Load
      - 35.4 uW
 
@@ -502,6 +558,11 @@ the slope of the sensed drop.
 
 8. Typical curves
 =================
+
+The curves and the table of this section were made on the commit that the
+README names for them, before the trim units, the passive bridge, the bias
+and the drivers' first stages changed, and have not been remade. The
+figures of section 4 come from the later CI run.
 
 The cold start into 60 kohm at tt is shown below (``make plots``). The
 active bridge takes over once the passive bridge has lifted the rail past
@@ -608,27 +669,28 @@ the CI run named in section 4.
      - Area
      - Own row on the extraction
    * - ``forward_core``
-     - 48.6 x 23.0 um
-     - 1115 um2
-     - trimmed threshold 1.64 mV worst (seed 5), at most 3 mV
+     - 58.0 x 23.0 um
+     - 1331 um2
+     - trimmed threshold 0.957 mV worst (seed 19), at most 3 mV
    * - ``clamp_core``
-     - 48.3 x 21.7 um
-     - 1047 um2
-     - trimmed threshold 0.96 mV worst (seed 19), at most 3 mV
+     - 57.7 x 21.7 um
+     - 1251 um2
+     - trimmed threshold 0.524 mV worst (seed 12), at most 3 mV
    * - ``bias``
-     - 138.6 x 47.0 um
-     - 6514 um2
+     - 138.6 x 49.0 um
+     - 6792 um2
      - starts at every corner on ramps of 20 ms and 10 us
    * - ``coldstart_bridge``
-     - 29.3 x 28.4 um
-     - 832 um2
-     - passive rail 1.300 V at the stop (32.7 ms) into 120 kohm at slow, at least 1.2 V
+     - 29.3 x 34.9 um
+     - 1023 um2
+     - passive rail 1.300 V at the stop (32.9 ms) into 120 kohm at slow with ``ready`` low, at least 1.2 V
 
 The two cores are drawn from one set of parts (``layout/core_parts.py``)
 with the device polarity as a parameter. The common-gate pair is a
-common-centroid quad with dummies. The 103 current units of W 0.5 um and
-L 4 um (local diode 8, branch currents 2 x 40, trim DAC 15) form one array
-with dummy columns at both ends and every branch spread over it. The
+common-centroid quad with dummies. The 88 current units of W 0.5 um and
+L 4 um (local diode 8, branch currents 2 x 40) and the 15 trim units, each
+two devices of W 0.74 um and L 4 um in series, form one array with dummy
+columns at both ends and every branch spread over it. The
 steering pair of bit 3 has its outer contacts swapped against the other
 bits, which makes that bit low-active. The forward core's PMOS switch
 (W 8 um, L 0.18 um, two fingers) sits in an n-tap ring on ``vrect`` and a
@@ -644,6 +706,8 @@ end. The start-up branch, the ready detector, the logic and the three MIM
 capacitors lie apart from the matched devices.
 
 In the passive bridge each of the four devices sits in its own tap ring,
+and each forward device shares its ring with its series switch, whose gate
+takes ``ready`` from a metal3 bus across both columns,
 the PMOS in an n-tap ring on ``vrect`` with a p-tap ring on ``pgnd``
 outside it, and the NMOS in a p-tap ring on ``pgnd`` with an n-well ring on
 ``vrect`` outside it, so that a terminal driven a diode drop beyond a rail
@@ -678,8 +742,8 @@ noise beyond the comparator's bandwidth.
      - Clamp
    * - Decision noise, rms
      - tt
-     - 41 uV
-     - 61 uV
+     - 39 uV
+     - 39 uV
    * - Decision noise, rms
      - slow, fast
      - 42 uV, 42 uV
@@ -687,11 +751,14 @@ noise beyond the comparator's bandwidth.
    * - Input-referred density at 1 kHz
      - tt
      - 266 nV/rtHz
-     - 305 nV/rtHz
+     - 306 nV/rtHz
    * - Input-referred noise, 1 Hz to 10 MHz
      - tt
-     - 440 uV
-     - 339 uV
+     - 454 uV
+     - 353 uV
 
-The decision noise is under 3 % of the 1.9 mV forward trim step and under
-5 % of the 1.4 mV clamp step, so it does not move a trim decision.
+The decision noise at tt in the CI run named in section 4 is 39 uV for
+both types, about 3 % of the 1.33 mV forward trim step and 5 % of the
+0.75 mV clamp step, so it does not move a trim decision. The slow and fast
+estimates above come from ``make model`` on the commit named in the
+README for the curves, before the trim units changed.

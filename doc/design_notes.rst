@@ -560,7 +560,13 @@ cuts the crowbar current about eightfold. ``quiescent`` gives 1.193 uA
 (L 4 um gave 1.3017 uA), ``rated`` at tt 93.045 %, and ``efficiency``
 92.236 % at fast and 1.8 V and 90.581 % at slow and 1.2 V, with two gate
 edges a cycle in each. These are ``signoff sim`` runs of single benches on
-the merged extraction of the drawn blocks and the drivers as schematic.
+the merged extraction of the drawn blocks and the drivers as schematic,
+before the bias, bridge and trim changes of notes 1.42 to 1.44 were
+merged. With them the CI run gives 1.087 uA. In that run the turn-off
+delay at the rated slope is 6.69 us (forward) and 6.55 us (clamp), means
+over 20 seeds, against 4.05 and 3.36 us before these stages and the trim
+units of note 1.44 changed. Which of the two lengthened it was not run
+apart, and the trim takes the delay up.
 
 1.42 Bias drain before ``ready``
 --------------------------------
@@ -632,6 +638,22 @@ range: the sigma over the half range rose to 0.226 (forward a) and 0.218
 The first trim-step study drew no mismatch, because the sign-off draws it
 only for a row with samples, and a run of 100 copies of each core needed
 8.7 GB and outlasted its hour, so the study is ten runs of 20 copies.
+
+1.45 Latest codes released under the weak source
+------------------------------------------------
+
+With every comparator at code 0 and a 15 uA source into a rail held at
+1.4 V at tt, forward a and clamp b used to stay closed through every cycle,
+because the reverse drop (15 uA through about 650 ohm, under 10 mV) never
+reached the late threshold of code 0 (about 14 mV). With the trim steps of
+note 1.44, code 0 lies eight steps of 1.33 mV late, about 10.6 mV, and the
+first CI run on the new cores gave two gate edges a cycle for every switch
+(``latest_codes_weak`` at tt, rows ``latest_codes_weak_release`` met). The
+pair now releases late, so each of the four switches carries 29 % of the
+forward charge back (116 % summed over the paths, 58 % at the rail pin),
+which no row bounds. The release rests on the step
+size and not on a mechanism of the driver, so it stays a case for the
+drivers' issue.
 
 2. Simulation cost
 ==================
@@ -721,6 +743,19 @@ netlists simulated as they are, one run of every configuration took 255
 CPU-minutes (note 1.38). With the parallel units merged, the final
 clean-clone CI took 81 CPU-minutes in 16 minutes. The reference run has
 not been repeated on the drawn blocks.
+
+The series-pair trim units of note 1.44 each keep a private middle net,
+so they do not merge, and each merged core grew from 28 to 54 devices.
+The clean-clone CI then took 114.7 CPU-minutes in 23.6 minutes, over the
+110 CPU-minutes of the budget. Against the run before, ``offset`` took
+21.3 minutes of run time (15.5), ``efficiency`` 20.1 (12.8), ``typical``
+19.3 (13.0) and ``rated`` 17.1 (9.7), at the same points a cycle. A merge
+of the parallel chains in the simulation netlist (32 devices a core) was
+refused by the sign-off, which checks that the merged netlist is an
+extraction of the cell's schematic by its device and net counts. The next
+fix is a middle band shared by the units of each bit, in the schematic and
+the drawing, so that the units merge as parallel devices. The item stands
+in ``signoff/pending``.
 
 3. Runs of the first cut
 ========================

@@ -327,7 +327,8 @@ netlists.
      - Each forward device of the bridge reaches its terminal through a
        series pfet_01v8 of W 40 / L 0.35 um whose gate is ``ready``: on
        with no bias before ``ready``, open after it (design note 1.43).
-       The bridge's share is 0.0037 % at fast and 1.8 V.
+       In the final CI run the bridge's share is 0.0037 % at fast and
+       1.8 V and the sum 0.134 %, and the crossing gives 0.221 %.
      - ``efficiency`` at every corner with the per-path split
        (``reverse_bridge_pct``), the range crossing ``ff_rc_high``
        (``make crossings``), and ``coldstart``, ``heavy_start`` and
@@ -363,8 +364,9 @@ netlists.
        rated cycles, from ammeters on ``vdd`` and on the comparators'
        terminal branches.
      - ``quiescent`` (locked row) at tt, 1.8 V, the stretch row
-       ``control_current`` of ``rated`` at tt, ``tests/test_quiescent_post.py``
-       and ``tests/test_control_probes.py``.
+       ``control_current`` of ``rated`` at tt (1.087 uA and 0.903 uA in the
+       final CI run), ``tests/test_quiescent_post.py`` and
+       ``tests/test_control_probes.py``.
    * - R25
      - The idle state of Magic's unmerged extraction differs from the
        merged one, and its cause is not established.
@@ -379,8 +381,11 @@ netlists.
      - medium
      - Each trim unit is two devices of W 0.74 / L 4 um in series, which
        cuts the unit's spread and its current (design note 1.44). The
-       nominal steps are 1.33 mV (forward) and 0.75 mV (clamp). The trim
-       range still covers four sigmas, with less margin than before.
+       nominal steps are 1.33 mV (forward) and 0.75 mV (clamp), and over
+       200 copies a type the largest step at 4.5 sigma is 2.406 mV and
+       1.252 mV. The trim range still covers four sigmas (sigma over the
+       half range at most 0.208 in the CI run), with less margin than
+       before.
      - ``make trim-steps`` (outside CI, 200 copies of each core type), and
        ``offset``, which prints the step at each trimmed code
        (``step_mv_*``).
