@@ -168,18 +168,12 @@ def probe_netlist(text, cells_folder, top_text, dut="xdut"):
             branches.setdefault((terminal, supply), []).append(probe)
         branches_of_cell[cell] = branches
 
-    out = []
-    for number, (_, line) in enumerate(lines):
-        out.append(line)
-        if number in inserts:
-            out.append(inserts[number])
-
     paths = {}
     for instance, cell in top_instances(top_text).items():
         paths[PATHS[instance]] = [
             (SUPPLY_SIGN[supply], [f"i(v.{dut}.{instance}.{probe})" for probe in probes])
             for (terminal, supply), probes in sorted(branches_of_cell[cell].items())]
-    return "\n".join(out) + "\n", paths
+    return netlist.with_inserts(lines, inserts), paths
 
 
 def vectors(paths):

@@ -57,10 +57,4 @@ def probe_netlist(text, dut="xdut"):
             inserts[number] = f"{probe} {TERMINAL} {TERMINAL}__{probe} 0"
             probes.append(probe)
         vectors += [f"i(v.{dut}.{instance}.{probe})" for instance in instances for probe in probes]
-
-    out = []
-    for number, (_, line) in enumerate(lines):
-        out.append(line)
-        if number in inserts:
-            out.append(inserts[number])
-    return "\n".join(out) + "\n", vectors
+    return netlist.with_inserts(lines, inserts), vectors

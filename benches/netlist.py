@@ -73,3 +73,14 @@ def subckt_span(lines, cell):
     if span is None:
         raise NetlistError(f"{cell}: no subcircuit in the netlist")
     return span
+
+
+def with_inserts(lines, inserts):
+    """Text of logical lines, each line whose number is in inserts followed
+    by the line given there."""
+    out = []
+    for number, (_, line) in enumerate(lines):
+        out.append(line)
+        if number in inserts:
+            out.append(inserts[number])
+    return "\n".join(out) + "\n"

@@ -110,9 +110,9 @@ class Bench:
         self.mode = mode
         self.session = Session(echo=False)
         netlist, self.paths, self.control = probed_netlist(folder, os.environ["SIGNOFF_NETLIST"])
+        self.probes = [*conduction_probes.vectors(self.paths), *self.control]
         path = folder / f"{mode}.sp"
-        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], netlist, terminal_caps,
-                             [*conduction_probes.vectors(self.paths), *self.control]))
+        path.write_text(deck(mode, os.environ["SIGNOFF_HEADER"], netlist, terminal_caps, self.probes))
         self.session.source(path)
 
     def set_codes(self, codes, rail):
@@ -137,7 +137,7 @@ class Bench:
         self.session.command("destroy all")
         stop = cycles * PERIOD
         self.session.run(f"tran {PERIOD / 400:g} {stop:g} 0 5u uic")
-        names = ["time", *PROBES, *conduction_probes.vectors(self.paths), *self.control]
+        names = ["time", *PROBES, *self.probes]
         return {name: self.session.vector(name) for name in names}
 
 
