@@ -234,8 +234,9 @@ The commands below build and check the design.
 `.ci/run` and `make` need ngspice, the SKY130 kit under `$PDK_ROOT` and
 `signoff` on the machine, and install numpy, pytest, matplotlib and gdstk
 from PyPI. On a fresh clone with an empty `HOME`, `make typical` ran to its
-figures in 9.1 minutes (commit "Name the commit of the crossing run and
-state that the reference run was not repeated").
+figures in 9.7 minutes (commit "Record the final CI run, the trim-step
+study, the start-load study and the margins of R22 to R26 in the README,
+datasheet, review and notes", rail 1.4266 V and takeover met).
 `make tables` regenerates the gm/ID and delay tables, and `make coldstart`,
 `make quiescent` and `make bias` run single benches. The trim codes are
 pins, so the design has no logic block, and there is no RTL or OpenROAD
